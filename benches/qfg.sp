@@ -1,0 +1,23 @@
+* shuquad qfg: high-pass corner of each quasi-floating PMOS gate in place
+.include ../cells/shuquad.spice
+.param vdd=1.8 en0={vdd} ten=1
+.include macro.spice
+
+* a test current into node A moves both conveyors
+Iinj 0 xdut.a dc 0 ac 1n
+
+.control
+save v(xdut.xc1.ota) v(xdut.xc1.qfg) v(xdut.xc2.ota) v(xdut.xc2.qfg)
+ac dec 40 0.1 1meg
+let g1 = mag(v(xdut.xc1.qfg) / v(xdut.xc1.ota))
+let g2 = mag(v(xdut.xc2.qfg) / v(xdut.xc2.ota))
+meas ac g1_high find g1 at=200k
+meas ac g2_high find g2 at=200k
+let g1_norm = g1 / g1_high
+let g2_norm = g2 / g2_high
+meas ac corner1 when g1_norm=0.70711 rise=1
+meas ac corner2 when g2_norm=0.70711 rise=1
+let corner_hz = (corner1 + corner2 + abs(corner1 - corner2)) / 2
+print corner_hz
+.endc
+.end

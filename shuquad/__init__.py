@@ -1,0 +1,1 @@
+"""shuquad: measurements, model and production trim of the 50 kHz quadrature oscillator macro"""
