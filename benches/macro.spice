@@ -13,7 +13,7 @@ Rref vdd iref 10meg
 Ven ensrc 0 pwl(0 {en0} {ten} {en0} {ten+100n} {vdd})
 Ren ensrc en 1k
 
-* default code T2 = 01, T3 = 01100, T1 = 100, each pin tied through 1 kOhm
+* default code T2 = 01, T3 = 01100, T1 = 101, each pin tied through 1 kOhm
 Rt34 t3_4 0 1k
 Rt33 t3_3 vdd 1k
 Rt32 t3_2 vdd 1k
@@ -23,7 +23,7 @@ Rt21 t2_1 0 1k
 Rt20 t2_0 vdd 1k
 Rt12 t1_2 vdd 1k
 Rt11 t1_1 0 1k
-Rt10 t1_0 0 1k
+Rt10 t1_0 vdd 1k
 
 XDUT vdd 0 iref en t3_4 t3_3 t3_2 t3_1 t3_0 t2_1 t2_0 t1_2 t1_1 t1_0 iout_i iout_q vcm shuquad
 

@@ -7,10 +7,10 @@
 Iinj 0 xdut.a dc 0 ac 1n
 
 .control
-save v(xdut.xc1.ota) v(xdut.xc1.qfg) v(xdut.xc2.ota) v(xdut.xc2.qfg)
+save v(xdut.xc1.ota) v(xdut.xc1.qfg) v(xdut.xc2.ota) v(xdut.xc2.qfg) v(vdd)
 ac dec 40 0.1 1meg
-let g1 = mag(v(xdut.xc1.qfg) / v(xdut.xc1.ota))
-let g2 = mag(v(xdut.xc2.qfg) / v(xdut.xc2.ota))
+let g1 = mag((v(xdut.xc1.qfg) - v(vdd)) / (v(xdut.xc1.ota) - v(vdd)))
+let g2 = mag((v(xdut.xc2.qfg) - v(vdd)) / (v(xdut.xc2.ota) - v(vdd)))
 meas ac g1_high find g1 at=200k
 meas ac g2_high find g2 at=200k
 let g1_norm = g1 / g1_high

@@ -19,7 +19,7 @@ Ven ensrc 0 pwl(0 0 10u 0 10.1u {vdd})
 Renc ensrc enc 1k
 Renr ensrc enr 1k
 
-* default code T2 = 01, T3 = 01100, T1 = 100, tied through 1 kOhm to each macro's own rails
+* default code T2 = 01, T3 = 01100, T1 = 101, tied through 1 kOhm to each macro's own rails
 Rc34 c3_4 0 1k
 Rc33 c3_3 vddc 1k
 Rc32 c3_2 vddc 1k
@@ -29,7 +29,7 @@ Rc21 c2_1 0 1k
 Rc20 c2_0 vddc 1k
 Rc12 c1_2 vddc 1k
 Rc11 c1_1 0 1k
-Rc10 c1_0 0 1k
+Rc10 c1_0 vddc 1k
 Rr34 r3_4 0 1k
 Rr33 r3_3 vddr 1k
 Rr32 r3_2 vddr 1k
@@ -39,7 +39,7 @@ Rr21 r2_1 0 1k
 Rr20 r2_0 vddr 1k
 Rr12 r1_2 vddr 1k
 Rr11 r1_1 0 1k
-Rr10 r1_0 0 1k
+Rr10 r1_0 vddr 1k
 
 XCLEAN vddc 0 irefc enc c3_4 c3_3 c3_2 c3_1 c3_0 c2_1 c2_0 c1_2 c1_1 c1_0 iout_i_c iout_q_c vcm_c shuquad
 XRIPPLED vddr 0 irefr enr r3_4 r3_3 r3_2 r3_1 r3_0 r2_1 r2_0 r1_2 r1_1 r1_0 iout_i_r iout_q_r vcm_r shuquad

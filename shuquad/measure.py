@@ -82,19 +82,17 @@ def peak_to_peak(time, signal, f0, stop, periods):
 
 def envelope(time, signal, start, stop, f0):
     """Peak magnitude about the steady mean in each half period: (times, peaks)."""
-    points = int(np.ceil((stop - start) * f0 * 256))
-    grid, samples = resample(time, signal, start, stop, points)
-    centre = np.mean(samples[grid >= stop - 1e-3]) if stop - start > 1e-3 else np.mean(samples)
-    half = 1 / (2 * f0)
-    edges = np.arange(start, stop + half / 2, half)
-    times, peaks = [], []
-    for left, right in zip(edges[:-1], edges[1:]):
-        inside = (grid >= left) & (grid < right)
-        if np.any(inside):
-            place = np.argmax(np.abs(samples[inside] - centre))
-            times.append(grid[inside][place])
-            peaks.append(abs(samples[inside][place] - centre))
-    return np.array(times), np.array(peaks)
+    per_half = 128
+    halves = int(np.floor((stop - start) * 2 * f0))
+    if halves < 1:
+        raise MeasureError("the envelope window is shorter than half a period")
+    grid, samples = resample(time, signal, start, start + halves / (2 * f0), halves * per_half)
+    tail = grid >= stop - 1e-3
+    centre = np.mean(samples[tail]) if np.any(tail) else np.mean(samples)
+    rows = np.abs(samples - centre).reshape(halves, per_half)
+    places = np.argmax(rows, axis=1)
+    index = np.arange(halves)
+    return grid.reshape(halves, per_half)[index, places], rows[index, places]
 
 
 def settling(times, peaks, final_from, share=0.9):

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below came with a
+failing case worked by hand; the plan was fixed before any circuit was drawn. A second reading of the plan
+against the specification added cases C1 to C3. The last column names the test or run that covers each row.
+A run made outside CI says so, with its result and date.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, 1.6 V, -40 C the nfet_01v8_lvt pair and its tail need Y above about 0.56 to 0.74 V. With the
+       mid-rail at VDD/2 node A could swing only 60 to 240 mV below it, against the 332 mVpp the default
+       code needs.
+     - fatal
+     - The mid-rail comes from the divider at 0.6 VDD, so node A has a window of 0.74 to 1.3 V at 1.6 V.
+     - RUN_R1
+   * - R2
+     - A limiter of anti-parallel diode-connected MOS has a knee that moves with the threshold voltage over
+       corners and differs between its halves through body effect, so amplitude wanders and even
+       harmonics appear.
+     - serious
+     - ``lim`` is a degenerated nfet_01v8_lvt pair whose knee is a bias current times res_high_po,
+       symmetric about VCM.
+     - ``osc`` rows thd_i, thd_q, amp_i, amp_q at every corner (CI).
+   * - R3
+     - At ss_hot with the default code a kick scaled by VDD (89 mV) and 0.8 % excess reach 90 % of final
+       after 2.0 to 2.3 ms.
+     - serious
+     - The kick is I_K R_K (about 120 mV) from the bias current and a poly resistor; the start margin
+       is budgeted with slow-corner R and C.
+     - ``osc`` row startup at every corner and at eight mismatch samples (CI).
+   * - R4
+     - IOUT_Q lags IOUT_I by 90 degrees. A figure taken as the angle of Q minus the angle of I prints -90 on a
+       working circuit.
+     - serious
+     - phase_deg is the lag of IOUT_Q behind IOUT_I.
+     - ``tests/test_measure.py`` and ``tests/test_osc.py``: known sines in both orders give +90 and -90.
+   * - R5
+     - A binary R3 with reach of 15 % and steps under 1.4 % needs Ru / R3(0) between 2.68 and 2.78 %. A round
+       R3(0) of 32 Ru misses the step and 40 Ru misses the reach.
+     - serious
+     - R3(0) = 36 Ru with default code 01100, identical units, switch resistance below 8 % of Ru at ss_cold.
+     - ``model`` rows r3_down, r3_up, r3_step at every corner (CI); ``tests/test_arrays.py``.
+   * - R6
+     - T1 is chosen at the tester's temperature. Hot, the Z output resistance drops and the excess loses about
+       0.5 %, so a part trimmed to its smallest passing T1 may not start at 85 C or 1.6 V.
+     - serious
+     - The trim takes the smallest T1 that starts within 2 ms on transistors at its corner and on the model over
+       the whole range; R1 is built as copies of R2's sections, each with its own T1 segments.
+     - Not built yet: the trim bench. Listed in ``signoff/pending``.
+   * - R7
+     - At ss, 1.6 V, -40 C a regular NMOS at mid-rail has a threshold near 0.77 V and a regular PMOS with its
+       well at VDD 0.85 to 1.08 V, so a transmission gate of regular devices opens near mid-rail.
+     - serious
+     - lvt switches, each PMOS in its own n-well tied to its source, sized over VCM +- 0.35 V at ss_cold.
+     - ``model`` rows at ss_cold (CI); unit decks ``benches/unit/r*_array_ss_cold.sp``.
+   * - R8
+     - With EN low the divider is off and the tank floats, so the next enable starts from an unknown state.
+     - minor
+     - In power-down VCM and VKICK are pulled to VSS, and HOLD ties node A to VKICK and node B to VCM.
+     - RUN_R8
+   * - B1
+     - The start-up budget used typical R and C. At ss_hot C1 R2 is 4.2 us, and 0.8 % excess with an 89 mV
+       kick needs 1.87 to 2.26 ms with the hold time.
+     - serious
+     - As R3: a fixed kick near 60 % of final, at least 1.2 % excess, slow-corner R and C in the budget.
+     - ``osc`` row startup at ss_hot and ss_cold and at eight mismatch samples (CI).
+   * - B2
+     - The output current is V_A / R2 and T2 scales R2 by 0.54 to 1.42. With a knee in volts, the output would
+       follow T2: 958 mVpp trimmed at ss_cold, 220 to 290 mVpp at ff, 1.6 V, 85 C.
+     - serious
+     - The limiter's knee is I_L times an R_L switched by T2 with R2, so the output current holds across T2.
+     - Not built yet: amplitude at the trimmed code comes with the trim bench. Listed in ``signoff/pending``.
+   * - B3
+     - A peaky limiter gives THD near epsilon / 3.4, and the loop's excess phase adds 2 to 2.5 % of excess at
+       every corner, so a +2 sigma part at the lowest T1 reaches 0.85 to 1.3 % THD.
+     - serious
+     - A saturating limiter (THD below g / 7.5), the excess written with all its terms, delta from 3 to 10 % in
+       steps under 1 % inside each T2 section.
+     - ``osc`` rows thd_i, thd_q at every corner (CI).
+   * - B4
+     - With switch resistance of 2 to 10 % of the unit varying with the code, codes 11 and 13 miss the reach or
+       step, and the resistor heads cost 0.07 % of span at 85 C.
+     - serious
+     - The default is code 12 by design; every code has five switches in the path; every segment is built of
+       identical units.
+     - ``model`` rows r3_down, r3_up, r3_step at every corner (CI).
+   * - B5
+     - The ripple's 5th harmonic at 100 kHz lies within 1 kHz of the carrier's 2nd. A 2 ms Blackman-Harris
+       window is about +-2 kHz wide, so the line is either excluded or read as a spur.
+     - serious
+     - The ripple bench holds a clean and a rippled macro on one time grid, takes spurs from their
+       difference and from the rippled output away from the harmonics, over 8 ms.
+     - ``ripple`` rows at every corner (CI); ``tests/test_measure.py`` finds a line 0.5 kHz from 2 f0.
+   * - C1
+     - Ripple rejection rests on PMOS/NMOS replica match in each Z copy, while the ripple rows run without
+       mismatch. A one-sigma part can reach about -48 dBc from one Z output alone.
+     - serious
+     - A row of the project's own, ripple_gm: the VDD-to-ZP3 transadmittance of a conveyor at 20 kHz held to
+       0.3 uS at eight mismatch samples.
+     - RUN_C1
+   * - C2
+     - A mismatch sample whose oscillation dies rings down from the kick. Its envelope has been above 90 % of
+       its small final value since release, so the start-up row passed.
+     - serious
+     - ``osc`` withholds startup_ms and fails the run unless both outputs are at least 300 mVpp with an envelope
+       flat within 5 % over the last 1 ms.
+     - ``tests/test_osc.py``: a decaying sine and a small steady one give no startup_ms.
+   * - C3
+     - Slow transistors with low passives at 1.6 V, -40 C trim to T2 = 00, where R2 reaches 204 kOhm and node A
+       needs 266 mV peak below a mid-rail that leaves 220 mV above the conveyor's Y floor.
+     - serious
+     - RUN_C3_FIX
+     - RUN_C3
