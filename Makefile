@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 OSC_RUN = build/signoff/shuquad.sim.osc/spec/osc/$(CORNER)
 
-.PHONY: sim test pytest signoff crossings clean
+.PHONY: sim test pytest signoff margin reenable clean
 
 # osc bench at one corner, with its figures and the datasheet plot
 sim:
@@ -21,6 +21,13 @@ pytest:
 signoff:
 	$(SIGNOFF) run signoff/shuquad.toml
 	$(SIGNOFF) run signoff/ccii.toml
+
+# while designing: small-signal excess at node A over the mismatch samples, and a repeated enable
+margin:
+	$(SIGNOFF) sim signoff/shuquad.toml margin --corner $(CORNER) --samples 8
+
+reenable:
+	$(SIGNOFF) sim signoff/shuquad.toml reenable --corner $(CORNER) --samples 0
 
 clean:
 	rm -rf build .pytest_cache

@@ -10,7 +10,9 @@ Iref vdd iref 2u
 Rref vdd iref 10meg
 
 * enable through 1 kOhm
-Ven ensrc 0 pwl(0 {en0} {ten} {en0} {ten+100n} {vdd})
+* a deck may disable it at toff and enable it again at ton2, each with a 100 ns edge
+.param toff=2 ton2=3
+Ven ensrc 0 pwl(0 {en0} {ten} {en0} {ten+100n} {vdd} {toff} {vdd} {toff+100n} 0 {ton2} 0 {ton2+100n} {vdd})
 Ren ensrc en 1k
 
 * default code T2 = 01, T3 = 01100, T1 = 101, each pin tied through 1 kOhm

@@ -3,6 +3,11 @@
 .param vdd=1.8 en0={vdd} ten=1
 .include macro.spice
 
+* The tank also has a DC state with conveyor 1 saturated. Large inductors pin A and B to VCM at DC only:
+* at 35 kHz they add 5 nS, 0.07 % of 1/R2.
+Lpina xdut.a vcm 1k
+Lpinb xdut.b vcm 1k
+
 * a test current into node A; the admittance it sees crosses zero reactance at f0
 Iinj 0 xdut.a dc 0 ac 1
 

@@ -28,12 +28,14 @@ XCB2 B VCM sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 XCB3 B VCM sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 XCB4 B VCM sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 
-* HOLD switches: A to VKICK, B to VCM
+* HOLD switches: A to VCM, B to VKICK
+* A is the node with positive feedback (ZP1), so only the buffered mid-rail can hold it while the conveyors
+* wake up; held to the 120 kOhm kick source instead, it latched near VSS in two of eight mismatch samples.
 * small lvt gates: they only settle 20 pF within the hold time, and leak little once open
-XHAN A HOLD VKICK VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHAP A HOLDB VKICK VKICK sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHBN B HOLD VCM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHBP B HOLDB VCM VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHAN A HOLD VCM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHAP A HOLDB VCM VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHBN B HOLD VKICK VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHBP B HOLDB VKICK VKICK sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, estimated for a 300 um x 250 um floorplan
 CwA A VSS 30f

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below came with a
 failing case worked by hand; the plan was fixed before any circuit was drawn. A second reading of the plan
-against the specification added cases C1 to C3. The last column names the test or run that covers each row.
+against the specification added cases C1 to C3. Faults that the first simulations of the macro found in the
+plan, D1 and D2, were reviewed the same way. The last column names the test or run that covers each row.
 A run made outside CI says so, with its result and date.
 
 .. list-table::
@@ -21,7 +22,9 @@ A run made outside CI says so, with its result and date.
        code needs.
      - fatal
      - The mid-rail comes from the divider at 0.6 VDD, so node A has a window of 0.74 to 1.3 V at 1.6 V.
-     - RUN_R1
+     - ``benches/unit/ccii_range.sp`` at ss, 1.6 V, -40 C, outside CI (2026-12-25, schematic, the kit's ss
+       section with nominal passives): follower error +0.47 mV with Y at 0.68 V (VCM - 0.28 V) and -0.69 mV at
+       1.3 V, alpha 1.0014. The ``osc`` rows at ss_cold run in CI.
    * - R2
      - A limiter of anti-parallel diode-connected MOS has a knee that moves with the threshold voltage over
        corners and differs between its halves through body effect, so amplitude wanders and even
@@ -106,7 +109,8 @@ A run made outside CI says so, with its result and date.
      - serious
      - A row of the project's own, ripple_gm: the VDD-to-ZP3 transadmittance of a conveyor at 20 kHz held to
        0.3 uS at eight mismatch samples.
-     - RUN_C1
+     - ``psr`` row ripple_gm at eight mismatch samples (CI). The first conveyor missed it (0.57 uS in two of eight
+       samples); the conveyor now ties most of its QFG capacitance to VDD.
    * - C2
      - A mismatch sample whose oscillation dies rings down from the kick. Its envelope has been above 90 % of
        its small final value since release, so the start-up row passed.
@@ -118,5 +122,25 @@ A run made outside CI says so, with its result and date.
      - Slow transistors with low passives at 1.6 V, -40 C trim to T2 = 00, where R2 reaches 204 kOhm and node A
        needs 266 mV peak below a mid-rail that leaves 220 mV above the conveyor's Y floor.
      - serious
-     - RUN_C3_FIX
-     - RUN_C3
+     - The conveyor as built holds its follower error under 0.5 mV down to Y = 0.68 V at that corner, so the
+       mid-rail stays at 0.6 VDD and node A may reach 280 mV below it at 1.6 V. Whether the trimmed code at that
+       crossing keeps its amplitude inside the window is what the case asks, and only the trim can run it.
+     - Not built yet: ``osc`` at the trimmed code in the crossings needs the trim bench. Listed in
+       ``signoff/pending``.
+   * - D1
+     - HOLD tied node A to VKICK, a 120 kOhm source. While the conveyors wake up, ZP1 (positive feedback at A)
+       can sink several uA and pull A below the conveyor's input range, where the state latches. Two of eight
+       mismatch samples at tt never oscillated.
+     - serious
+     - HOLD ties node A to the buffered VCM and node B to VKICK. The kick now starts the tank from node B, a
+       quarter period later on the same orbit.
+     - ``osc`` row startup at eight mismatch samples (CI).
+   * - D2
+     - Each Z copy mirrors the output devices, which also drive the Miller capacitor and X's junctions, so alpha
+       leads I_X by about 2 degrees at 50 kHz. A lead Phi in the loop costs Phi omega C1 of conductance at node
+       A: with the first arrays the excess was -10 % and the tank rang down.
+     - serious
+     - Small switches in the R2 and R1 arrays, and an RC lag (180 kOhm into the copies' NMOS gates) that
+       cancels the lead on every Z output.
+     - ``margin`` bench at every corner and eight samples, outside CI (2026-12-25, schematic): excess 1.9 to
+       6.0 % over the samples at tt; ``osc`` rows at every corner (CI).

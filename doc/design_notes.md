@@ -1,9 +1,92 @@
 # Design notes
 
-Each design failure met while building the macro, with its cause and fix.
+Each design failure met while building the macro, with its cause and fix. Figures are from the schematic.
 
-## HOLD switch PMOS had no model
-The first `osc` run stopped with "could not find a valid modelname" on the HOLD switches of the top. Their
-pfet_01v8_lvt devices were drawn at L = 0.15 um, and the kit bins pfet_01v8_lvt only from L = 0.35 um. The
-switches now use L = 0.35 um; they only settle the 20 pF tank nodes within the hold time, so the longer
-channel costs nothing.
+## Conveyor (`ccii`)
+
+**Regular PMOS left no headroom.** pfet_01v8 has |Vt| near 1.0 V in this kit, so at ss and 1.6 V the PMOS
+cascode gate fell to about 0.05 V. Every PMOS of the conveyor is pfet_01v8_lvt (|Vt| near 0.47 V), except the
+ZN mirror, where no node floats.
+
+**The quasi-floating gate drifted.** A transmission gate straight on `qfg` put its NMOS drain junction on the
+node, and at ss, -40 C, where the pseudo-resistor is about 1e14 Ohm, that leakage pulled `qfg` 0.25 V below its
+bias and the quiescent current rose fivefold. The hold switch now reaches `qfg` through a series lvt PMOS whose
+well sits on the bias, so no VSS junction touches the node; `qfg` rests within 0.1 mV of its bias at every
+corner.
+
+**QFG corner too high when hot.** With a pseudo-resistor of L = 4 um the high-pass corner reached 490 Hz at
+ff, 85 C. L = 12 um brings it to 45 Hz.
+
+**Alpha led because the copies carry the compensation current.** The Z replicas copy the output devices, which
+also drive the Miller capacitor and X's own load. The copies therefore carry a current of about
+omega Cc R2 of I_X that X does not deliver into R2: 3.3 degrees at 1.15 pF. The capacitor went down to 0.58 pF
+with a nulling resistor. See also the start-margin note below.
+
+**Z output resistance too low.** Lower output devices near Vdsat gave Rz = 36 MOhm. Output units at W/L 7 and
+long cascodes raised it to about 110 MOhm.
+
+**Supply ripple reached the outputs through replica mismatch.** The VDD-to-ZP3 transadmittance was 0.023 uS
+nominal but up to 0.57 uS over eight mismatch samples (`psr`), because `qfg` was coupled only to `ota` and every
+PMOS saw the ripple on its V_SG. Splitting the coupling alone (3 pF to `ota`, 6 pF to VDD) cut the follower
+bandwidth to 4.8 MHz. The cell now has 0.72 pF to `ota` and 3.4 pF to VDD, so `qfg` follows 0.86 of the ripple and
+the NMOS carries 85 % of the signal; the NMOS units moved to W/L 1.26 at equal area and the ZN mirror to a
+standard-Vt PMOS at twice the area to hold sigma(alpha) near 1 %. The worst of eight samples is now 0.19 uS.
+
+## Trim arrays and limiter
+
+**A plain degenerated pair cannot set G_L with its resistor at a 110 mV knee.** In weak inversion R_L gm/2 is at
+most the knee over 2 n Vt, about 1.6, so G_L R2 would move with T2. Each side of the limiter is a super-source
+follower whose local loop lowers the follower's source resistance to a few kOhm.
+
+**Body effect lowered G_L.** With follower bodies at VSS, the source tracked A at a slope near 0.86. Each follower
+now has its body on its source, in its own deep n-well.
+
+**The limiter's local loop rang near 4 MHz in a transient.** A large follower put its gate capacitance on the
+loop's inner node. Smaller followers and feedback devices with 72 fF on each inner node fixed it.
+
+**Wide branch switches loaded X1 with 2.6 pF.** The first R2 and R1 arrays used the R3 array's switch (PMOS
+W = 80 um) in every branch. The switches sit at the VCM end, but behind every off branch their junctions still
+hung from X1 through the branch resistance, and R2 showed -7.3 degrees at 50 kHz: in the macro this read as a
+lead of alpha and an excess of -10 %. The R2 and R1 switches are now W = 8 um (PMOS) and 2 um (NMOS). They add
+1 to 3 % to R2 and R1 alike, so delta still holds within 0.3 % across T2, and R2's phase is -1.0 degree.
+
+**R1's step just over 1 %.** An exact 1 % LSB gave 1.004 % at ss_cold after switch resistance. The LSB is 0.98 %.
+
+## Bias, mid-rail buffer and sequencer
+
+**A cascoded master sink sat at zero current.** Its cascode gate came from the PMOS mirror it fed. The cascode
+was removed, and the master is 3 % narrower to make up for its higher drain voltage.
+
+**Stacked NMOS ratios came out 7 % low.** Ratios are now made of parallel units.
+
+**lvt clamps leaked at ff, 85 C.** The power-down clamps of `bias` and `seq` leaked more than the 62 nA cascode
+bias branch, so IBS collapsed and HOLD never fell. Regular-Vt clamps at L = 0.5 um fixed it.
+
+**The sequencer's capacitor sat on an internal node** and never charged. It is on the IBS pin.
+
+**The sequencer's detector drew 0.68 uA before its trip.** Three long PMOS in series as its pull-up cut the peak
+to 26 to 227 nA.
+
+**VKICK equalled VCM.** The buffer's IBK pin was left open. R_K now hangs from IBK, with a link to VKICK.
+
+**The buffer's output impedance was 3.4 kOhm at 200 kHz.** Wider output devices and smaller Miller capacitors
+(3.0 to 1.7 pF) brought it to 1.6 kOhm; at ff, 85 C and 1.6 V it is still 2.9 kOhm.
+
+## Macro
+
+**HOLD switch PMOS had no model.** The first `osc` run stopped with "could not find a valid modelname". The
+kit bins pfet_01v8_lvt from L = 0.35 um, and the HOLD switches were drawn at 0.15 um. They now use 0.35 um.
+
+**The oscillation died after the kick.** The first macro run rang down from the kick at about 15,600 /s, an
+excess of -10 %, and a 1.67 MHz ripple of 6 mVpp remained. The `margin` bench, which reads the real part of node
+A's admittance where its reactance crosses zero, put the excess at -3.3 % once the R2 and R1 switches were made
+small, so the loop still lost about 6 %. Its cause is the lead of alpha in ZP2 of conveyor 1 and ZN of conveyor 2:
+a lead Phi in the loop costs Phi omega C1 of conductance at node A, and the copies led by about 2 degrees each.
+The conveyor now drives its NMOS copies' gates through a 180 kOhm res_high_po, a lag that cancels the lead. The
+excess at the default code is 2.8 % at tt and 1.4 to 5.0 % over the corners, in units of the nominal R2.
+
+**Default start margin.** With T1 = 100 the excess at ss_hot and ss_cold was only 1.4 %. The default T1 is 101
+(delta 5 %), which gives 2.4 % at ss_hot.
+
+**Frequency 2.5 % low.** The node capacitances of the arrays, the limiter and the conveyors add to C1 and C2.
+R3's unit went from L = 5.90 to 5.56 um, which brings the default code to 50.0 kHz at tt.
