@@ -13,7 +13,7 @@ Iinj 0 xdut.a dc 0 ac 1
 
 .control
 save v(xdut.a)
-ac lin 401 35k 65k
+ac lin 501 30k 80k
 let y = 1 / v(xdut.a)
 let b = imag(y)
 let g = real(y)

@@ -56,7 +56,7 @@ CLQR iout_q_r vcm_r 2p
 
 .control
 save v(iout_i_c) v(iout_q_c) v(vcm_c) v(iout_i_r) v(iout_q_r) v(vcm_r)
-tran 200n 9.6m 0 200n
+tran 200n 8.8m 0 200n
 write ripple.raw v(iout_i_c) v(iout_q_c) v(vcm_c) v(iout_i_r) v(iout_q_r) v(vcm_r)
 .endc
 .end

@@ -23,7 +23,7 @@ XMB6 vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.7 ad=0.1218 as=0.1218 pd
 
 * class-ab pmos bias
 XMB7 vbq IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA sink
-XMB8 vbq vbq VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5.8 L=2.26 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ 0.37 of an output pmos, 2.6 uA per output pair, under 30 uA at ff 2.0 V 85 C
+XMB8 vbq vbq VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4.6 L=2.26 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ 0.29 of an output pmos, 3.4 uA per output pair: the copies stay clear of cut-off at the 2.9 uA output peak of ff_cold
 
 * input pair
 XM1 f1 Y tail VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion for gm, lvt for the Y floor

@@ -69,7 +69,9 @@ A run made outside CI says so, with its result and date.
      - With EN low the divider is off and the tank floats, so the next enable starts from an unknown state.
      - minor
      - In power-down VCM and VKICK are pulled to VSS, and HOLD ties node A to VKICK and node B to VCM.
-     - RUN_R8
+     - ``reenable`` bench (``make reenable``), outside CI (2026-12-25, tt, schematic): EN high at 10 us, low at
+       1.2 ms, high again at 1.4 ms; from 0.1 ms after each edge the outputs differ by at most 0.77 mV on a
+       313 mV peak.
    * - B1
      - The start-up budget used typical R and C. At ss_hot C1 R2 is 4.2 us, and 0.8 % excess with an 89 mV
        kick needs 1.87 to 2.26 ms with the hold time.

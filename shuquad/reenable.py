@@ -9,10 +9,15 @@ from . import raw
 from .measure import MeasureError, rising_crossings
 
 SPAN_S = 1e-3
+HOLD_S = 1e-4
 
 
-def figures(plot, span=SPAN_S):
-    """restart_diff_mv: the largest difference between the outputs after the first and the second EN edge."""
+def figures(plot, span=SPAN_S, hold=HOLD_S):
+    """restart_diff_mv: the largest difference between the outputs after the first and the second EN edge.
+
+    The comparison starts once the hold time has ended at every corner, so that it covers the tank's start from
+    the kick; the supplies' wake-up before that depends on how long the macro was off.
+    """
     for name in ("time", "v(iout_i)", "v(iout_q)", "v(vcm)", "v(en)"):
         if name not in plot:
             raise MeasureError(f"the raw file has no vector {name}")
@@ -22,7 +27,7 @@ def figures(plot, span=SPAN_S):
         raise MeasureError(f"expected two EN edges, found {edges.size}")
     if edges[1] + span > time[-1]:
         raise MeasureError("the run ends before the second start-up has been compared")
-    grid = np.arange(0, span, 1e-7)
+    grid = np.arange(hold, span, 1e-7)
     worst, peak = 0.0, 0.0
     for name in ("v(iout_i)", "v(iout_q)"):
         signal = plot[name] - plot["v(vcm)"]

@@ -90,3 +90,14 @@ excess at the default code is 2.8 % at tt and 1.4 to 5.0 % over the corners, in 
 
 **Frequency 2.5 % low.** The node capacitances of the arrays, the limiter and the conveyors add to C1 and C2.
 R3's unit went from L = 5.90 to 5.56 um, which brings the default code to 50.0 kHz at tt.
+
+**One mismatch sample stayed under 300 mVpp.** The excess over eight samples at tt spans 1.9 to 6.0 %, mostly
+from the conveyors' copy mismatch, and the sample at 1.9 % settled at 283 mVpp, so `osc` withheld its start-up.
+The limiter's tail went from 6 to 7 units, which raises its saturation current from 64 to 76 nA and every
+amplitude by about 19 %; that sample now gives 366 mVpp.
+
+**THD at ff_cold rose to 0.98 % with the larger amplitude.** Its second harmonic (0.8 %) dominated: at ff_cold
+the output current peaks near 2.9 uA against 2.6 uA of quiescent current in each copy, and the NMOS-driven copies
+approach cut-off. The PMOS bias diode went from W = 5.8 to 4.6 um, which raises the quiescent current to about
+3.4 uA per output pair; THD at ff_cold is 0.88 %. This takes the conveyor past the plan's 30 uA at ff, 2.0 V,
+85 C, while the macro's power at tt stays far under its limit.
