@@ -8,6 +8,13 @@ class MeasureError(ValueError):
     """A waveform that does not hold what the measurement needs."""
 
 
+def require(plot, names):
+    """Fail unless the plot holds every named vector."""
+    for name in names:
+        if name not in plot:
+            raise MeasureError(f"the raw file has no vector {name}")
+
+
 # Steady state: the last full periods before the end of the run
 def window(time, signal, start, stop):
     """The samples of a window, with its edges, on the simulator's own grid."""

@@ -1,13 +1,12 @@
 """Figures of the osc bench from its raw file"""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import raw
-from .measure import (MeasureError, edge_time, envelope, flatness, frequency, harmonics, lag_deg, mean_power,
-                      peak_to_peak, settling, thd_pct)
+from . import post
+from .measure import (edge_time, envelope, flatness, frequency, harmonics, lag_deg, mean_power,
+                      peak_to_peak, require, settling, thd_pct)
 
 STEADY_S = 1e-3
 MIN_SWING_V = 0.3
@@ -16,9 +15,7 @@ MAX_SPREAD = 0.05
 
 def figures(plot):
     """The osc bench's figures, and the reason startup_ms is withheld (None when it is given)."""
-    for name in ("time", "v(iout_i)", "v(iout_q)", "v(vcm)", "v(en)", "v(vdd)", "i(vsup)"):
-        if name not in plot:
-            raise MeasureError(f"the raw file has no vector {name}")
+    require(plot, ("time", "v(iout_i)", "v(iout_q)", "v(vcm)", "v(en)", "v(vdd)", "i(vsup)"))
     time = plot["time"]
     stop = float(time[-1])
     supply = float(np.median(plot["v(vdd)"]))
@@ -53,27 +50,11 @@ def figures(plot):
         latest = max(latest, reached)
     if withheld is None:
         values["startup_ms"] = 1e3 * (latest - enabled)
-    return values, withheld
+    return values, withheld and f"startup_ms withheld, {withheld}"
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m shuquad.osc RAWFILE", file=sys.stderr)
-        return 2
-    path = Path(argv[0])
-    print(f"osc: reading {path}")
-    try:
-        values, withheld = figures(raw.last_plot(path))
-    except (raw.RawError, MeasureError) as error:
-        print(f"osc: failed: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    if withheld:
-        print(f"osc: failed: startup_ms withheld, {withheld}")
-        return 1
-    return 0
+    return post.run("osc", figures, argv)
 
 
 if __name__ == "__main__":

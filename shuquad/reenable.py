@@ -1,12 +1,11 @@
 """Figures of the reenable bench: a second enable must repeat the first start-up"""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import raw
-from .measure import MeasureError, rising_crossings
+from . import post
+from .measure import MeasureError, require, rising_crossings
 
 SPAN_S = 1e-3
 HOLD_S = 1e-4
@@ -18,9 +17,7 @@ def figures(plot, span=SPAN_S, hold=HOLD_S):
     The comparison starts once the hold time has ended at every corner, so that it covers the tank's start from
     the kick; the supplies' wake-up before that depends on how long the macro was off.
     """
-    for name in ("time", "v(iout_i)", "v(iout_q)", "v(vcm)", "v(en)"):
-        if name not in plot:
-            raise MeasureError(f"the raw file has no vector {name}")
+    require(plot, ("time", "v(iout_i)", "v(iout_q)", "v(vcm)", "v(en)"))
     time = plot["time"]
     edges = rising_crossings(time, plot["v(en)"], np.max(plot["v(en)"]) / 2)
     if edges.size != 2:
@@ -39,19 +36,7 @@ def figures(plot, span=SPAN_S, hold=HOLD_S):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m shuquad.reenable RAWFILE", file=sys.stderr)
-        return 2
-    print(f"reenable: reading {argv[0]}")
-    try:
-        values = figures(raw.last_plot(Path(argv[0])))
-    except (raw.RawError, MeasureError) as error:
-        print(f"reenable: failed: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("reenable", lambda plot: (figures(plot), None), argv)
 
 
 if __name__ == "__main__":

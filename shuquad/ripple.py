@@ -1,10 +1,9 @@
 """Figures of the ripple bench from its raw file"""
 
 import sys
-from pathlib import Path
 
-from . import raw
-from .measure import MeasureError, frequency, worst_spur_dbc
+from . import post
+from .measure import frequency, require, worst_spur_dbc
 
 WINDOW_S = 8.192e-3
 
@@ -12,9 +11,7 @@ WINDOW_S = 8.192e-3
 def figures(plot):
     """spur_i_dbc and spur_q_dbc: the worst line 10 to 200 kHz of each rippled output, against its carrier."""
     needed = [f"v({name}_{copy})" for name in ("iout_i", "iout_q", "vcm") for copy in ("c", "r")]
-    for name in ["time", *needed]:
-        if name not in plot:
-            raise MeasureError(f"the raw file has no vector {name}")
+    require(plot, ["time", *needed])
     time = plot["time"]
     stop = float(time[-1])
     start = stop - WINDOW_S
@@ -28,20 +25,7 @@ def figures(plot):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m shuquad.ripple RAWFILE", file=sys.stderr)
-        return 2
-    path = Path(argv[0])
-    print(f"ripple: reading {path}")
-    try:
-        values = figures(raw.last_plot(path))
-    except (raw.RawError, MeasureError) as error:
-        print(f"ripple: failed: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("ripple", lambda plot: (figures(plot), None), argv)
 
 
 if __name__ == "__main__":
