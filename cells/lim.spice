@@ -164,4 +164,11 @@ XMW11N y11a s11 y11b VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 
 XR11b1 y11b r11b_1 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.542753-ls)/4-lh}
 XR11b2 r11b_1 xb VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.542753-ls)/4-lh}
 
+* wire loads
+CwA A VSS 10f $ wire est.
+Cwxa xa VSS 5f $ wire est.
+Cwxb xb VSS 5f $ wire est.
+Cwda da VSS 5f $ wire est.
+Cwdb db VSS 5f $ wire est.
+
 .ends lim

@@ -322,4 +322,8 @@ XMI112N t12b_11 T1_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 XMS11P d11_4 s11b B B sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS11N d11_4 s11 B VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* wire loads
+CwA A VSS 15f $ wire est.
+CwB B VSS 15f $ wire est.
+
 .ends r1_array

@@ -263,4 +263,8 @@ XMD113N d11_3 VDD d11_4 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.
 XMS11P d11_4 s11b B B sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS11N d11_4 s11 B VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* wire loads
+CwA A VSS 15f $ wire est.
+CwB B VSS 15f $ wire est.
+
 .ends r2_array

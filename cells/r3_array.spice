@@ -113,4 +113,8 @@ XMB0N n1 t30b B VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=3
 XMI0P t30b T3_0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI0N t30b T3_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* wire loads
+CwA A VSS 10f $ wire est.
+CwB B VSS 10f $ wire est.
+
 .ends r3_array

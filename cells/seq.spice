@@ -37,4 +37,10 @@ XNAP1 HOLD eni VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.5
 XNAP2 HOLD done VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI6N HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI6P HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wire loads, the outputs run across the macro
+Cwpd PD VSS 30f $ wire est.
+Cwpdb PDB VSS 30f $ wire est.
+Cwhold HOLD VSS 30f $ wire est.
+Cwholdb HOLDB VSS 30f $ wire est.
+
 .ends seq

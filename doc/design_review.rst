@@ -143,6 +143,6 @@ A run made outside CI says so, with its result and date.
        A: with the first arrays the excess was -10 % and the tank rang down.
      - serious
      - Small switches in the R2 and R1 arrays, and an RC lag (180 kOhm into the copies' NMOS gates) that
-       cancels the lead on every Z output.
+       cancels the phase lead on every Z output.
      - ``margin`` bench at every corner and eight samples, outside CI (2026-12-25, schematic): excess 1.9 to
        6.0 % over the samples at tt; ``osc`` rows at every corner (CI).

@@ -31,7 +31,7 @@ def osc_figure(raw_path, png_path, title):
         axes.grid(alpha=0.3)
     figure.tight_layout()
     Path(png_path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(png_path, dpi=90)
+    figure.savefig(png_path, dpi=72)
     print(f"plots: wrote {png_path}")
 
 

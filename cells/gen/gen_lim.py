@@ -83,5 +83,7 @@ for code, count, ratio in BR:
             prev = f"y{code}b"
     L.append("")
 
+L += ["* wire loads", "CwA A VSS 10f $ wire est.", "Cwxa xa VSS 5f $ wire est.", "Cwxb xb VSS 5f $ wire est.",
+      "Cwda da VSS 5f $ wire est.", "Cwdb db VSS 5f $ wire est.", ""]
 L.append(".ends lim")
 open(sys.argv[1], "w").write("\n".join(L) + "\n")

@@ -39,6 +39,7 @@ def r2():
                     "always on, stands for an R1 margin switch so Ron cancels in delta", widths=SMALL)
         L += tg(f"S{code}", "B", f"d{code}_4", f"s{code}", f"s{code}b", widths=SMALL)
         L.append("")
+    L += ["* wire loads", "CwA A VSS 15f $ wire est.", "CwB B VSS 15f $ wire est.", ""]
     L.append(".ends r2_array")
     return L
 
@@ -71,6 +72,7 @@ def r1():
         L.append(f"* branch {code} select")
         L += tg(f"S{code}", "B", f"d{code}_4", f"s{code}", f"s{code}b", widths=SMALL)
         L.append("")
+    L += ["* wire loads", "CwA A VSS 15f $ wire est.", "CwB B VSS 15f $ wire est.", ""]
     L.append(".ends r1_array")
     return L
 

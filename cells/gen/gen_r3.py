@@ -23,5 +23,6 @@ for k in (4, 3, 2, 1, 0):
     L += inv(f"I{k}", bit, bitb)
     L.append("")
 
+L += ["* wire loads", "CwA A VSS 10f $ wire est.", "CwB B VSS 10f $ wire est.", ""]
 L.append(".ends r3_array")
 open(sys.argv[1], "w").write("\n".join(L) + "\n")

@@ -80,9 +80,9 @@ kit bins pfet_01v8_lvt from L = 0.35 um, and the HOLD switches were drawn at 0.1
 **The oscillation died after the kick.** The first macro run rang down from the kick at about 15,600 /s, an
 excess of -10 %, and a 1.67 MHz ripple of 6 mVpp remained. The `margin` bench, which reads the real part of node
 A's admittance where its reactance crosses zero, put the excess at -3.3 % once the R2 and R1 switches were made
-small, so the loop still lost about 6 %. Its cause is the lead of alpha in ZP2 of conveyor 1 and ZN of conveyor 2:
+small, so the loop still lost about 6 %. Its cause is the phase lead of alpha in ZP2 of conveyor 1 and ZN of conveyor 2:
 a lead Phi in the loop costs Phi omega C1 of conductance at node A, and the copies led by about 2 degrees each.
-The conveyor now drives its NMOS copies' gates through a 180 kOhm res_high_po, a lag that cancels the lead. The
+The conveyor now drives its NMOS copies' gates through a 180 kOhm res_high_po, a lag that cancels the phase lead. The
 excess at the default code is 2.8 % at tt and 1.4 to 5.0 % over the corners, in units of the nominal R2.
 
 **Default start margin.** With T1 = 100 the excess at ss_hot and ss_cold was only 1.4 %. The default T1 is 101
