@@ -24,29 +24,29 @@ degrees.
 ## Results
 
 All figures below are from the schematic with estimated wire loads (no block is drawn yet). They come from the
-sign-off run of 2026-12-25 on commit 88b0e56 (`make test` in a clean clone): corners tt (1.8 V, 27 C), ss_hot
+sign-off run of 2026-12-25 on commit a34f91a (`make test` in a clean clone): corners tt (1.8 V, 27 C), ss_hot
 (1.6 V, 85 C), ss_cold (1.6 V, -40 C) and ff_cold (2.0 V, -40 C), with the kit's high passives at ss and low at
 ff, and eight mismatch samples at tt where a row asks for them. The default code is T2 = 01, T3 = 01100,
 T1 = 101.
 
 | figure | limit | worst (where) | range | bench |
 |---|---|---|---|---|
-| frequency, default code, tt | 48.5 to 51.5 kHz | 50.03 kHz | | osc |
-| frequency, default code, every corner | 36 to 70 kHz | 38.86 kHz (ss_hot) | 38.86 to 66.56 kHz | osc |
-| lag of IOUT_Q behind IOUT_I | 88 to 92 deg | 90.30 deg (tt, sample 5) | 89.80 to 90.65 deg | osc |
-| THD, IOUT_I | at most 1 % | 0.88 % (ff_cold) | 0.54 to 0.88 % | osc |
-| THD, IOUT_Q | at most 1 % | 0.80 % (ff_cold) | 0.41 to 0.80 % | osc |
-| amplitude, IOUT_I | at least 300 mVpp | 481 mVpp (ss_cold) | 481 to 766 mVpp | osc |
-| amplitude, IOUT_Q | at least 300 mVpp | 504 mVpp (ss_cold) | 504 to 800 mVpp | osc |
+| frequency, default code, tt | 48.5 to 51.5 kHz | 50.01 kHz | | osc |
+| frequency, default code, every corner | 36 to 70 kHz | 38.84 kHz (ss_hot) | 38.84 to 66.53 kHz | osc |
+| lag of IOUT_Q behind IOUT_I | 88 to 92 deg | 90.63 deg (ff_cold) | 89.79 to 90.63 deg | osc |
+| THD, IOUT_I | at most 1 % | 0.85 % (ff_cold) | 0.53 to 0.85 % | osc |
+| THD, IOUT_Q | at most 1 % | 0.76 % (ff_cold) | 0.40 to 0.76 % | osc |
+| amplitude, IOUT_I | at least 300 mVpp | 470 mVpp (ss_cold) | 470 to 738 mVpp | osc |
+| amplitude, IOUT_Q | at least 300 mVpp | 492 mVpp (ss_cold) | 492 to 770 mVpp | osc |
 | start-up to 90 % from the EN edge | at most 2 ms | 0.40 ms (tt, sample 1) | 0.33 to 0.40 ms | osc |
 | power at 1.8 V, tt | at most 250 uW | 139 uW | | osc |
-| ripple spur, IOUT_I | at most -50 dBc | -53.4 dBc (tt) | -55.4 to -53.4 dBc | ripple |
-| ripple spur, IOUT_Q | at most -50 dBc | -54.3 dBc (tt) | -56.0 to -54.3 dBc | ripple |
+| ripple spur, IOUT_I | at most -50 dBc | -52.6 dBc (tt) | -55.1 to -52.6 dBc | ripple |
+| ripple spur, IOUT_Q | at most -50 dBc | -53.5 dBc (tt) | -55.5 to -53.5 dBc | ripple |
 | VDD-to-ZP3 transadmittance at 20 kHz | at most 0.3 uS | 0.17 uS (tt, sample 7) | 0.05 to 0.17 uS | psr |
-| follower bandwidth, conveyor 1 in place | at least 5 MHz | 7.1 MHz (ss_hot) | 7.1 to 10.2 MHz | ccii |
-| follower bandwidth, conveyor 2 in place | at least 5 MHz | 17.4 MHz (ss_hot) | 17.4 to 24.4 MHz | ccii |
+| follower bandwidth, conveyor 1 in place | at least 5 MHz | 7.2 MHz (ss_hot) | 7.2 to 10.3 MHz | ccii |
+| follower bandwidth, conveyor 2 in place | at least 5 MHz | 17.1 MHz (ss_hot) | 17.1 to 24.0 MHz | ccii |
 | follower bandwidth, one conveyor, heavier load | at least 5 MHz | 11.6 MHz (ss_hot) | 11.6 to 16.8 MHz | bw (ccii configuration) |
-| phase margin, conveyor 1 / 2 | at least 45 deg | 73.4 / 57.6 deg (ss_cold) | | loop |
+| phase margin, conveyor 1 / 2 | at least 45 deg | 72.0 / 55.9 deg (ss_cold) | | loop |
 | phase margin, mid-rail buffer | at least 45 deg | 79.2 deg (ff_cold) | | loop |
 | QFG high-pass corner at 85 C | at most 500 Hz | 70 Hz (ff_cold) | 0.6 to 70 Hz | qfg |
 | R3 reach below / above the default code | at least 15 % | 15.30 / 15.38 % (ss_cold) | | model |
@@ -54,7 +54,7 @@ T1 = 101.
 | frequency after trim | at most 1 % | pending: the trim is not built | | trim |
 | model against transistors | at most 1 % | pending: the model is not built | | model |
 
-Stretch rows, printed and gating nothing: THD at most 0.3 % is missed (0.88 % worst); the model's temperature
+Stretch rows, printed and gating nothing: THD at most 0.3 % is missed (0.85 % worst); the model's temperature
 drift is not measured yet.
 
 ![start-up and steady I and Q at tt](doc/osc_tt.png)
