@@ -1,21 +1,16 @@
 * shuquad ccii: follower bandwidth of both conveyors in place
 .include ../cells/shuquad.spice
 .param vdd=1.8 en0={vdd} ten=1
-.include macro.spice
-
-* The tank also has a DC state with conveyor 1 saturated. Large inductors pin A and B to VCM at DC only:
-* at 35 kHz they add 5 nS, 0.07 % of 1/R2.
-Lpina xdut.a vcm 1k
-Lpinb xdut.b vcm 1k
+.include pinned.spice
 
 * a test current into node A: Y1 moves, and Y2 through the tank
-Iinj 0 xdut.a dc 0 ac 1n
+Iinj 0 xbench.xdut.a dc 0 ac 1n
 
 .control
-save v(xdut.a) v(xdut.b) v(xdut.x1) v(xdut.x2)
+save v(xbench.xdut.a) v(xbench.xdut.b) v(xbench.xdut.x1) v(xbench.xdut.x2)
 ac dec 40 10k 200meg
-let h1 = mag(v(xdut.x1) / v(xdut.a))
-let h2 = mag(v(xdut.x2) / v(xdut.b))
+let h1 = mag(v(xbench.xdut.x1) / v(xbench.xdut.a))
+let h2 = mag(v(xbench.xdut.x2) / v(xbench.xdut.b))
 meas ac h1_low find h1 at=100k
 meas ac h2_low find h2 at=100k
 let h1_norm = h1 / h1_low

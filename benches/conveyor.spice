@@ -26,6 +26,8 @@ CR2 x 0 0.2p
 XCA zp1 vcm sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 XR1 zp1 vcm 0 sky130_fd_pr__res_high_po W=1.41 L=650
 XCB zp2 vcm sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+* node B has its DC path through the tank's loop; here 1 kH stands in for it, about 300 MOhm at 50 kHz
+Lzp2 zp2 vcm 1k
 Vzp3 zp3 zp3load dc 0
 XRL zp3load vcm 0 sky130_fd_pr__res_high_po W=1.41 L=693.5
 CL zp3load vcm 2p

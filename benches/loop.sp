@@ -1,23 +1,18 @@
 * shuquad loop: phase margin of both conveyors and of the mid-rail buffer in place
 .include ../cells/shuquad.spice
 .param vdd=1.8 en0={vdd} ten=1
-.include macro.spice
-
-* The tank also has a DC state with conveyor 1 saturated. Large inductors pin A and B to VCM at DC only:
-* at 35 kHz they add 5 nS, 0.07 % of 1/R2.
-Lpina xdut.a vcm 1k
-Lpinb xdut.b vcm 1k
+.include pinned.spice
 
 * test currents into node A and into the buffer's divider tap, one at a time
-Iinja 0 xdut.a dc 0 ac 1n
-Iinjd 0 xdut.xvb.div dc 0 ac 0
+Iinja 0 xbench.xdut.a dc 0 ac 1n
+Iinjd 0 xbench.xdut.xvb.div dc 0 ac 0
 
 .control
-save v(xdut.a) v(xdut.b) v(xdut.x1) v(xdut.x2) v(vcm) v(xdut.xvb.div)
+save v(xbench.xdut.a) v(xbench.xdut.b) v(xbench.xdut.x1) v(xbench.xdut.x2) v(vcm) v(xbench.xdut.xvb.div)
 * each follower feeds X straight back, so its loop gain is L = H / (1 - H) with H = Vx / Vy
 ac dec 40 10k 500meg
-let h1 = v(xdut.x1) / v(xdut.a)
-let h2 = v(xdut.x2) / v(xdut.b)
+let h1 = v(xbench.xdut.x1) / v(xbench.xdut.a)
+let h2 = v(xbench.xdut.x2) / v(xbench.xdut.b)
 let l1 = h1 / (1 - h1)
 let l2 = h2 / (1 - h2)
 let l1_db = db(l1)
@@ -36,7 +31,7 @@ print pm1_deg pm2_deg
 alter @iinja[acmag] = 0
 alter @iinjd[acmag] = 1n
 ac dec 40 1k 500meg
-let hv = v(vcm) / v(xdut.xvb.div)
+let hv = v(vcm) / v(xbench.xdut.xvb.div)
 let lv = hv / (1 - hv)
 let lv_db = db(lv)
 let lv_deg = 180 / pi * cph(lv)

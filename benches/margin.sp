@@ -1,20 +1,15 @@
 * shuquad margin: small-signal excess conductance at node A and the frequency it oscillates at
 .include ../cells/shuquad.spice
 .param vdd=1.8 en0={vdd} ten=1
-.include macro.spice
-
-* The tank also has a DC state with conveyor 1 saturated. Large inductors pin A and B to VCM at DC only:
-* at 35 kHz they add 5 nS, 0.07 % of 1/R2.
-Lpina xdut.a vcm 1k
-Lpinb xdut.b vcm 1k
+.include pinned.spice
 
 * a test current into node A; the admittance it sees crosses zero reactance at f0
-Iinj 0 xdut.a dc 0 ac 1
+Iinj 0 xbench.xdut.a dc 0 ac 1
 
 .control
-save v(xdut.a)
+save v(xbench.xdut.a)
 ac lin 501 30k 80k
-let y = 1 / v(xdut.a)
+let y = 1 / v(xbench.xdut.a)
 let b = imag(y)
 let g = real(y)
 meas ac f0 when b=0 cross=1

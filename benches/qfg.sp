@@ -1,21 +1,16 @@
 * shuquad qfg: high-pass corner of each quasi-floating PMOS gate in place
 .include ../cells/shuquad.spice
 .param vdd=1.8 en0={vdd} ten=1
-.include macro.spice
-
-* The tank also has a DC state with conveyor 1 saturated. Large inductors pin A and B to VCM at DC only:
-* at 35 kHz they add 5 nS, 0.07 % of 1/R2.
-Lpina xdut.a vcm 1k
-Lpinb xdut.b vcm 1k
+.include pinned.spice
 
 * a test current into node A moves both conveyors
-Iinj 0 xdut.a dc 0 ac 1n
+Iinj 0 xbench.xdut.a dc 0 ac 1n
 
 .control
-save v(xdut.xc1.ota) v(xdut.xc1.qfg) v(xdut.xc2.ota) v(xdut.xc2.qfg) v(vdd)
+save v(xbench.xdut.xc1.ota) v(xbench.xdut.xc1.qfg) v(xbench.xdut.xc2.ota) v(xbench.xdut.xc2.qfg) v(vdd)
 ac dec 40 0.1 1meg
-let g1 = mag((v(xdut.xc1.qfg) - v(vdd)) / (v(xdut.xc1.ota) - v(vdd)))
-let g2 = mag((v(xdut.xc2.qfg) - v(vdd)) / (v(xdut.xc2.ota) - v(vdd)))
+let g1 = mag((v(xbench.xdut.xc1.qfg) - v(vdd)) / (v(xbench.xdut.xc1.ota) - v(vdd)))
+let g2 = mag((v(xbench.xdut.xc2.qfg) - v(vdd)) / (v(xbench.xdut.xc2.ota) - v(vdd)))
 meas ac g1_high find g1 at=200k
 meas ac g2_high find g2 at=200k
 let g1_norm = g1 / g1_high
