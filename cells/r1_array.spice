@@ -39,7 +39,7 @@ XMC10N s10b s10 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 XMC11P s11b s11 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC11N s11b s11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* branch 00, 0.90 x 75 units
+* branch 00, 0.875 x 75 units
 XR00_1 A n00__1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu} $ Ru, same unit as R2
 XR00_2 n00__1 n00__2 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR00_3 n00__2 n00__3 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
@@ -104,10 +104,8 @@ XR00_61 n00__60 n00__61 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR00_62 n00__61 n00__62 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR00_63 n00__62 n00__63 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR00_64 n00__63 n00__64 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_65 n00__64 n00__65 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_66 n00__65 n00__66 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_67 n00__66 p00 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_F p00 d00_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.5*lu-0.5*lh} $ remainder of 0.90 N as one piece
+XR00_65 n00__64 p00 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR00_F p00 d00_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.625*lu-0.375*lh} $ remainder as one piece
 * branch 00 margin bit 0, 0.735 units
 XR00_M0 d00_1 m00_0 VSS sky130_fd_pr__res_high_po W=0.69 L={0.735*lu-0.265*lh} $ 0.0098 N per LSB so delta per code holds on every T2
 XMM000P m00_0 t10b_00 d00_2 d00_2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the switch at ss -40 C 1.6 V, own well on its source
@@ -136,7 +134,7 @@ XMI002N t12b_00 T1_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 XMS00P d00_4 s00b B B sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS00N d00_4 s00 B VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* branch 01, 0.90 x 48 units
+* branch 01, 0.855 x 48 units
 XR01_1 A n01__1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR01_2 n01__1 n01__2 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR01_3 n01__2 n01__3 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
@@ -176,10 +174,8 @@ XR01_36 n01__35 n01__36 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR01_37 n01__36 n01__37 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR01_38 n01__37 n01__38 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR01_39 n01__38 n01__39 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR01_40 n01__39 n01__40 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR01_41 n01__40 n01__41 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR01_42 n01__41 p01 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR01_F p01 d01_1 VSS sky130_fd_pr__res_high_po W=0.69 L={1.2*lu+0.2*lh}
+XR01_40 n01__39 p01 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR01_F p01 d01_1 VSS sky130_fd_pr__res_high_po W=0.69 L={1.04*lu+0.04*lh}
 * branch 01 margin bit 0, 0.4704 units
 XR01_M0 d01_1 m01_0 VSS sky130_fd_pr__res_high_po W=0.69 L={0.4704*lu-0.5296*lh}
 XMM010P m01_0 t10b_01 d01_2 d01_2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -208,7 +204,7 @@ XMI012N t12b_01 T1_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 XMS01P d01_4 s01b B B sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS01N d01_4 s01 B VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* branch 10, 0.90 x 35 units
+* branch 10, 0.855 x 35 units
 XR10_1 A n10__1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR10_2 n10__1 n10__2 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR10_3 n10__2 n10__3 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
@@ -237,10 +233,8 @@ XR10_25 n10__24 n10__25 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR10_26 n10__25 n10__26 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR10_27 n10__26 n10__27 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR10_28 n10__27 n10__28 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR10_29 n10__28 n10__29 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR10_30 n10__29 n10__30 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR10_31 n10__30 p10 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR10_F p10 d10_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.5*lu-0.5*lh}
+XR10_29 n10__28 p10 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR10_F p10 d10_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.925*lu-0.075*lh}
 * branch 10 margin bit 0, 0.343 units
 XR10_M0 d10_1 m10_0 VSS sky130_fd_pr__res_high_po W=0.69 L={0.343*lu-0.657*lh}
 XMM100P m10_0 t10b_10 d10_2 d10_2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -269,7 +263,7 @@ XMI102N t12b_10 T1_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 XMS10P d10_4 s10b B B sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS10N d10_4 s10 B VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* branch 11, 0.90 x 26 units
+* branch 11, 0.84 x 26 units
 XR11_1 A n11__1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR11_2 n11__1 n11__2 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR11_3 n11__2 n11__3 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
@@ -290,10 +284,8 @@ XR11_17 n11__16 n11__17 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR11_18 n11__17 n11__18 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR11_19 n11__18 n11__19 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR11_20 n11__19 n11__20 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR11_21 n11__20 n11__21 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR11_22 n11__21 n11__22 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR11_23 n11__22 p11 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR11_F p11 d11_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.4*lu-0.6*lh}
+XR11_21 n11__20 p11 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_F p11 d11_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.84*lu-0.16*lh}
 * branch 11 margin bit 0, 0.2548 units
 XR11_M0 d11_1 m11_0 VSS sky130_fd_pr__res_high_po W=0.69 L={0.2548*lu-0.7452*lh}
 XMM110P m11_0 t10b_11 d11_2 d11_2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -2,30 +2,48 @@
 
 import sys
 
+import numpy as np
+
 from . import post
-from .measure import frequency, require, worst_spur_dbc
+from .measure import MeasureError, frequency, require, worst_spur_dbc
 
 WINDOW_S = 8.192e-3
+NEEDED = ("time", "v(iout_i)", "v(iout_q)", "v(vcm)", "v(vdd)")
 
 
-def figures(plot):
-    """spur_i_dbc and spur_q_dbc: the worst line 10 to 200 kHz of each rippled output, against its carrier."""
-    needed = [f"v({name}_{copy})" for name in ("iout_i", "iout_q", "vcm") for copy in ("c", "r")]
-    require(plot, ["time", *needed])
-    time = plot["time"]
-    stop = float(time[-1])
+def figures(plots):
+    """spur_i_dbc and spur_q_dbc: the worst line 10 to 200 kHz of each rippled output, against its carrier.
+
+    The raw file holds two runs of one macro: the clean supply first, then the rippled one.
+    """
+    if len(plots) < 2:
+        raise MeasureError(f"the raw file holds {len(plots)} run(s); the ripple bench writes a clean and a rippled run")
+    clean, rippled = plots[-2], plots[-1]
+    for plot in (clean, rippled):
+        require(plot, NEEDED)
+    if peak_to_peak_supply(clean) > 1e-3 or peak_to_peak_supply(rippled) < 15e-3:
+        raise MeasureError("the first run must have the clean supply and the second the rippled one")
+    time = rippled["time"]
+    stop = min(float(time[-1]), float(clean["time"][-1]))
     start = stop - WINDOW_S
     values = {}
     for output in ("i", "q"):
-        clean = plot[f"v(iout_{output}_c)"] - plot["v(vcm_c)"]
-        rippled = plot[f"v(iout_{output}_r)"] - plot["v(vcm_r)"]
-        f0 = frequency(time, rippled, start, stop)
-        values[f"spur_{output}_dbc"] = worst_spur_dbc(time, clean, rippled, start, stop, f0)
+        reference = clean[f"v(iout_{output})"] - clean["v(vcm)"]
+        reference = np.interp(time, clean["time"], reference)
+        signal = rippled[f"v(iout_{output})"] - rippled["v(vcm)"]
+        f0 = frequency(time, signal, start, stop)
+        values[f"spur_{output}_dbc"] = worst_spur_dbc(time, reference, signal, start, stop, f0)
     return values
 
 
+def peak_to_peak_supply(plot):
+    """Supply swing after the first 0.5 ms."""
+    late = plot["time"] > 0.5e-3
+    return float(np.ptp(plot["v(vdd)"][late])) if np.any(late) else 0.0
+
+
 def main(argv=None):
-    return post.run("ripple", lambda plot: (figures(plot), None), argv)
+    return post.run("ripple", lambda plots: (figures(plots), None), argv, every_plot=True)
 
 
 if __name__ == "__main__":

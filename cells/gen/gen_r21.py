@@ -6,8 +6,11 @@ from common import chain, decoder, inv, res, tg, SEEN
 # put their junctions behind every off branch, which loaded X1 with about 2.6 pF at 50 kHz.
 SMALL = (8, 2)
 BRANCHES = [("00", 75), ("01", 48), ("10", 35), ("11", 26)]
-# R1 main part in units (whole units + one piece); margin pieces are 0.0098 N, twice and four times that
-R1_MAIN = {"00": (67, 0.5), "01": (42, 1.2), "10": (31, 0.5), "11": (23, 0.4)}
+# R1 main part as a share of its branch, in whole units and one piece; margin pieces are 0.0098 N, twice and
+# four times that. Conveyor 1's copies lead I_X by about omega Cc R2, so the long branch (00) leaves less excess
+# and the short one (11) more: R1 sits nearer R2 on the long branch, so the default T1 holds near 3 % on each.
+R1_SHARE = {"00": 0.875, "01": 0.855, "10": 0.855, "11": 0.84}
+R1_MAIN = {"00": (65, 0.625), "01": (40, 1.04), "10": (29, 0.925), "11": (21, 0.84)}
 
 
 def piece(x):
@@ -51,10 +54,11 @@ def r1():
     L.append("")
     for code, n in BRANCHES:
         units, frac = R1_MAIN[code]
-        L.append(f"* branch {code}, 0.90 x {n} units")
+        assert abs(units + frac - R1_SHARE[code] * n) < 1e-6
+        L.append(f"* branch {code}, {R1_SHARE[code]:g} x {n} units")
         L += chain(f"{code}_", "A", f"p{code}", units, "{lu}", "Ru, same unit as R2")
         L.append(res(f"{code}_F", f"p{code}", f"d{code}_1", piece(frac),
-                     "remainder of 0.90 N as one piece"))
+                     "remainder as one piece"))
         for j in (0, 1, 2):
             x = round(0.0098 * n * 2 ** j, 4)
             top, bot = f"d{code}_{j + 1}", f"d{code}_{j + 2}"

@@ -44,11 +44,34 @@ now has its body on its source, in its own deep n-well.
 **The limiter's local loop rang near 4 MHz in a transient.** A large follower put its gate capacitance on the
 loop's inner node. Smaller followers and feedback devices with 72 fF on each inner node fixed it.
 
+**The limiter's local loop had 39 degrees of phase margin.** Once the `loop` bench measured it, the 72 fF left the
+loop's unity gain at 2.9 MHz, near the pole of the follower's source node, and the margin was 39 degrees at tt. The
+bench reads the return ratio of each follower from the impedance matrix of its two loop nodes (the follower's
+source and the feedback gates), T = -z_dx z_xd / (z_xx z_dd), so no probe is needed in the cell. 0.42 pF on each
+inner node moves the dominant pole down and gives 61 to 63 degrees at every corner; the loop gain at 50 kHz is
+still about 40.
+
 **Wide branch switches loaded X1 with 2.6 pF.** The first R2 and R1 arrays used the R3 array's switch (PMOS
 W = 80 um) in every branch. The switches sit at the VCM end, but behind every off branch their junctions still
 hung from X1 through the branch resistance, and R2 showed -7.3 degrees at 50 kHz: in the macro this read as a
 lead of alpha and an excess of -10 %. The R2 and R1 switches are now W = 8 um (PMOS) and 2 um (NMOS). They add
 1 to 3 % to R2 and R1 alike, so delta still holds within 0.3 % across T2, and R2's phase is -1.0 degree.
+
+**Amplitude ran away with the excess, so the T1 window was one or two codes wide.** With G_L R2 at 9.2 % and an
+excess near 4 %, the limiter had only g = G_L R2 - epsilon of about 5 % left to compress with, and for a saturating
+limiter the amplitude goes as the knee over x, with (2/pi)(asin x + x sqrt(1 - x^2)) = (G_L R2 - epsilon) / G_L R2.
+One T1 step (about 1 % of excess) then moved the amplitude by 25 % and more near the top of the range, and at the
+crossings the outputs went from under 300 mVpp to the Z copies' headroom within one or two codes. The limiter's
+output copies went from 1/9 to 1/6 of the feedback devices (G_L R2 13.8 %, measured at tt on every T2) and its tail
+from 7 to 8 units (knee 158 mV at T2 = 01). A T1 step now moves the amplitude by about 15 %, and the limiter's own
+THD stays under 0.75 % for an excess up to 7 %.
+
+**The excess at the trimmed code followed T2.** Conveyor 1's copies lead I_X by about omega Cc R2 (the Miller current
+that X supplies and the copies do not carry), and the fixed gate lag cancels that lead only at R2's middle
+branches. At T2 = 00 the crossings with low passives had 0.5 % of excess at the default T1, against 2.8 % at tt,
+T2 = 01. R1 is now a share of each branch of its own: 0.875 of branch 00, 0.855 of branches 01 and 10, 0.84 of
+branch 11, which puts the default T1 near 2.6 to 3.4 % (in units of the nominal R2) on every branch at its
+trimmed code.
 
 **R1's step just over 1 %.** An exact 1 % LSB gave 1.004 % at ss_cold after switch resistance. The LSB is 0.98 %.
 
@@ -101,3 +124,19 @@ the output current peaks near 2.9 uA against 2.6 uA of quiescent current in each
 approach cut-off. The PMOS bias diode went from W = 5.8 to 4.6 um, which raises the quiescent current to about
 3.4 uA per output pair; THD at ff_cold is 0.88 %. This takes the conveyor past the plan's 30 uA at ff, 2.0 V,
 85 C, while the macro's power at tt stays far under its limit.
+
+## Supply ripple
+
+**Two macros in one ripple deck could not be compared under mismatch.** The first `ripple` bench ran a clean and
+a rippled macro side by side. Each instance draws its own mismatch, so at the eight tt samples their carriers
+differed by up to 900 Hz and the difference spectrum read the carrier's residue as spurs of -1 to -48 dBc. The
+bench now runs one macro twice in one deck, clean and then rippled (the run keeps its mismatch draw across the
+`alter` of the square source), and the post-processing interpolates the clean run onto the rippled run's time
+grid before taking the difference. At the nominal tt sample both methods agree within 0.3 dB.
+
+**Ripple feedthrough rises toward the carrier.** A conveyor's VDD-to-Z transadmittance grows in proportion to
+frequency (0.047 uS at 20 kHz, 0.14 uS at 60 kHz, 0.41 uS at 180 kHz at tt), while the square's line k has 1/k of
+the first line's amplitude, so every line injects about the same current. In the macro the currents that reach
+nodes A and B are then raised by the tank near f0: its impedance at 60 kHz is about 5.6 times that at 20 kHz,
+which is why the worst spur sits at 60 kHz. The `psr` bench now holds the largest of gm(k 20 kHz) / k over the
+lines from 20 to 180 kHz, which keeps the meaning of its 0.3 uS limit.
