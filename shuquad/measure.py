@@ -140,6 +140,27 @@ def edge_time(time, signal, level):
 
 
 # Spurs: Blackman-Harris spectra of the rippled output and of its difference from the clean one
+def aligned(time, signal, reference_time, reference, start, stop):
+    """The reference on the signal's time grid, its carrier stretched and shifted onto the signal's.
+
+    A rippled run's carrier may run a few ppm off the clean run's, and over a long window that drift leaves
+    carrier residues at f0 and its harmonics in their difference. The reference is read at
+    t_ref = t0_ref + (t - t0) f / f_ref, so both carriers cross their mean together at the window's first
+    rising crossing and keep the same period.
+    """
+    anchors = []
+    for times, values in ((time, signal), (reference_time, reference)):
+        times, values = window(times, values, start, stop)
+        inside = (times >= start) & (times <= stop)
+        crossings = rising_crossings(times[inside], values[inside], np.mean(values[inside]))
+        if crossings.size < 3:
+            raise MeasureError(f"only {crossings.size} rising crossings between {start:g} and {stop:g} s: no carrier")
+        anchors.append((crossings[0], (crossings.size - 1) / (crossings[-1] - crossings[0])))
+    (first, rate), (reference_first, reference_rate) = anchors
+    return np.interp(reference_first + (np.asarray(time, float) - first) * rate / reference_rate,
+                     reference_time, reference)
+
+
 def spectrum(time, signal, start, stop, step):
     """(frequencies, amplitudes) of a Blackman-Harris window, scaled so that a sine reads its peak amplitude."""
     points = int(round((stop - start) / step))

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from . import post
-from .measure import MeasureError, frequency, require, worst_spur_dbc
+from .measure import MeasureError, aligned, frequency, require, worst_spur_dbc
 
 WINDOW_S = 8.192e-3
 NEEDED = ("time", "v(iout_i)", "v(iout_q)", "v(vcm)", "v(vdd)")
@@ -14,7 +14,8 @@ NEEDED = ("time", "v(iout_i)", "v(iout_q)", "v(vcm)", "v(vdd)")
 def figures(plots):
     """spur_i_dbc and spur_q_dbc: the worst line 10 to 200 kHz of each rippled output, against its carrier.
 
-    The raw file holds two runs of one macro: the clean supply first, then the rippled one.
+    The raw file holds two runs of one macro: the clean supply first, then the rippled one. The clean run is
+    aligned onto the rippled carrier before the two are compared.
     """
     if len(plots) < 2:
         raise MeasureError(f"the raw file holds {len(plots)} run(s); the ripple bench writes a clean and a rippled run")
@@ -28,9 +29,8 @@ def figures(plots):
     start = stop - WINDOW_S
     values = {}
     for output in ("i", "q"):
-        reference = clean[f"v(iout_{output})"] - clean["v(vcm)"]
-        reference = np.interp(time, clean["time"], reference)
         signal = rippled[f"v(iout_{output})"] - rippled["v(vcm)"]
+        reference = aligned(time, signal, clean["time"], clean[f"v(iout_{output})"] - clean["v(vcm)"], start, stop)
         f0 = frequency(time, signal, start, stop)
         values[f"spur_{output}_dbc"] = worst_spur_dbc(time, reference, signal, start, stop, f0)
     return values

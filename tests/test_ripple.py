@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from shuquad import ripple
+from shuquad import measure, ripple
 from shuquad.measure import MeasureError
 from signals import grid, tone
 
@@ -62,3 +62,30 @@ def test_missing_vector_fails():
     del rippled["v(vcm)"]
     with pytest.raises(MeasureError):
         ripple.figures([clean, rippled])
+
+
+def test_carrier_pulled_by_the_ripple_is_no_spur():
+    """A rippled carrier 80 ppm fast with the same harmonics reads no spur, while its 60 kHz line still reads."""
+    clean, rippled = pair(spur_i_dbc=-56, spur_q_dbc=-62)
+    time = rippled["time"]
+    fast = F0 * (1 + 80e-6)
+    line = 0.2 * 10 ** (-56 / 20) * np.sin(2 * np.pi * 60e3 * time)
+    rippled["v(iout_i)"] = VCM + tone(time, fast, 0.2, harmonics=[(2, 0.01, 0), (3, 0.007, 30)]) + line
+    clean["v(iout_i)"] = VCM + tone(clean["time"], F0, 0.2, harmonics=[(2, 0.01, 0), (3, 0.007, 30)])
+    assert ripple.figures([clean, rippled])["spur_i_dbc"] == pytest.approx(-56, abs=1.0)
+
+
+def test_aligned_reference_follows_the_signal():
+    time = grid(4e-3, 1e-7)
+    other = grid(4e-3, 1.7e-7)
+    signal = tone(time, F0 * (1 + 1e-4), 0.2, 40)
+    reference = tone(other, F0, 0.3, -70)
+    moved = measure.aligned(time, signal, other, reference, 1e-3, 3.9e-3)
+    inside = (time > 1.2e-3) & (time < 3.8e-3)
+    assert np.max(np.abs(moved[inside] / 0.3 - signal[inside] / 0.2)) < 5e-3
+
+
+def test_aligned_needs_a_carrier():
+    time = grid(4e-3)
+    with pytest.raises(MeasureError):
+        measure.aligned(time, np.zeros_like(time), time, tone(time, F0, 0.2), 1e-3, 4e-3)
