@@ -1,6 +1,7 @@
 * ccii second-generation current conveyor
 .subckt ccii VDD VSS IB HOLD HOLDB Y X ZP1 ZP2 ZP3 ZN
-.param lg=200
+.param lg=170
+.param lgp=105
 
 * bias reference diode
 XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit, 16 um2 so the bias copies hold a few percent
@@ -66,15 +67,15 @@ XMNOC X vcn no VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20
 XMNO no ota VSS VSS sky130_fd_pr__nfet_01v8 W=5.4 L=4.3 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ output unit, carries 0.85 of the signal; W/L 1.26 keeps gm/I low, so sigma(alpha) under 1 %, 23 um2 keeps the ota load
 
 * replicas for ZP1 ZP2 ZP3
-XMPZ1 pz1 qfg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15.8 L=2.26 ad=4.582 as=4.582 pd=32.18 ps=32.18 $ every replica equals the X output unit
+XMPZ1 pz1 qfgz VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15.8 L=2.26 ad=4.582 as=4.582 pd=32.18 ps=32.18 $ every replica equals the X output unit
 XMPZC1 ZP1 vcp pz1 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNZC1 ZP1 vcn nz1 VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNZ1 nz1 otaz VSS VSS sky130_fd_pr__nfet_01v8 W=5.4 L=4.3 ad=1.566 as=1.566 pd=11.38 ps=11.38
-XMPZ2 pz2 qfg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15.8 L=2.26 ad=4.582 as=4.582 pd=32.18 ps=32.18
+XMPZ2 pz2 qfgz VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15.8 L=2.26 ad=4.582 as=4.582 pd=32.18 ps=32.18
 XMPZC2 ZP2 vcp pz2 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNZC2 ZP2 vcn nz2 VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNZ2 nz2 otaz VSS VSS sky130_fd_pr__nfet_01v8 W=5.4 L=4.3 ad=1.566 as=1.566 pd=11.38 ps=11.38
-XMPZ3 pz3 qfg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15.8 L=2.26 ad=4.582 as=4.582 pd=32.18 ps=32.18
+XMPZ3 pz3 qfgz VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15.8 L=2.26 ad=4.582 as=4.582 pd=32.18 ps=32.18
 XMPZC3 ZP3 vcp pz3 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNZC3 ZP3 vcn nz3 VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNZ3 nz3 otaz VSS VSS sky130_fd_pr__nfet_01v8 W=5.4 L=4.3 ad=1.566 as=1.566 pd=11.38 ps=11.38
@@ -88,23 +89,19 @@ XMPN pn dpm VDD VDD sky130_fd_pr__pfet_01v8 W=27.4 L=3.92 ad=7.946 as=7.946 pd=5
 XMPNC ZN vcp pn VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pmos replica into nmos mirror
-XMPR2 pr qfg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15.8 L=2.26 ad=4.582 as=4.582 pd=32.18 ps=32.18
+XMPR2 pr qfgz VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15.8 L=2.26 ad=4.582 as=4.582 pd=32.18 ps=32.18
 XMPRC dnm vcp pr VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNMC dnm vcn nm VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNM nm dnm VSS VSS sky130_fd_pr__nfet_01v8 W=8.3 L=4.15 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ 34 um2, W/L 2; mostly quiescent current now, diode at the cascode drain
 XMNN nn dnm VSS VSS sky130_fd_pr__nfet_01v8 W=8.3 L=4.15 ad=2.407 as=2.407 pd=17.18 ps=17.18
 XMNNC ZN vcn nn VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* lag on the copies' nmos gates
+* lag on the copies' gates
 * The copies cannot see the Miller current that X also supplies, nor X's junction load, so alpha leads by about
 * 2 degrees at 50 kHz and eats the start margin. The gate RC cancels that lead: equal phase on every Z output.
-XRG ota otaz VSS sky130_fd_pr__res_high_po W=0.35 L={lg} $ about 180 kOhm into 0.5 pF of copy gates, 1.5 MHz pole
-
-* wire loads
-Cwota ota VSS 20f $ wire est.
-Cwqfg qfg VSS 20f $ wire est.
-Cwx X VSS 10f $ wire est.
-Cwvcp vcp VSS 10f $ wire est.
-Cwvcn vcn VSS 10f $ wire est.
+* Both halves of every copy lag by one time constant. Supply ripple that qfg passes to the PMOS is cancelled at X
+* by the NMOS; lagging only the NMOS copies left a copy error rising with frequency, which the tank lifts near f0.
+XRG ota otaz VSS sky130_fd_pr__res_high_po W=0.35 L={lg} $ about 160 kOhm into 0.5 pF of nmos copy gates and their wiring, near 1.7 MHz; set on the drawn cell
+XRGP qfg qfgz VSS sky130_fd_pr__res_high_po W=0.35 L={lgp} $ about 100 kOhm into 0.8 pF of pmos copy gates and their wiring, the same pole
 
 .ends ccii
