@@ -32,6 +32,40 @@ bandwidth to 4.8 MHz. The cell now has 0.72 pF to `ota` and 3.4 pF to VDD, so `q
 the NMOS carries 85 % of the signal; the NMOS units moved to W/L 1.26 at equal area and the ZN mirror to a
 standard-Vt PMOS at twice the area to hold sigma(alpha) near 1 %. The worst of eight samples is now 0.19 uS.
 
+## Conveyor layout (`layout/ccii.tcl`)
+
+**Resistors extracted as generic poly.** The script wrote its GDS after switching Magic to the `drc(full)` style,
+and the resistor cells lost their implant layer. The GDS is now written before the DRC check.
+
+**Half the input pair went missing.** The second pair row and the PMOS source row had the same instance name,
+and Magic kept only one. Every instance name is now unique.
+
+**LVS kept the dummies.** The dummies had their gates on VSS and their drains on f1, f2, vcp or vcn. LVS drops a
+dummy only when all three terminals share one net, so each dummy's gate now goes to its own strip's net. This
+costs about 0.5 degrees of the second conveyor's margin.
+
+**The pair's X gates floated.** A metal-4 run crossed the pair's X trunk without a via, and LVS found an extra
+net. The via was added; leaving it out is now the planted layout fault.
+
+**Finger widths came out halved** on the folded mirror and the ZN PMOS mirror, because the finger count was
+mixed up. LVS's size check caught it.
+
+**MIM spacing.** The Miller capacitor's bottom plate and the xc jog sat within 1.34 um of the supply capacitor.
+Both were moved.
+
+**The second conveyor's margin fell 7 degrees after extraction (ss_cold).** The f1 and f2 tracks and trunks ran
+side by side with 9 fF between them. Spacing them apart brought f1 and f2 from 30 to 23 fF and the margin from
+49.8 to 51.3 degrees.
+
+**ota coupled into otaz across the lag resistor.** Adjacent 80 um bars gave 11.7 fF between them. Blank bars now
+separate them.
+
+**The drawn conveyor raised the excess by 1.2 to 1.8 %.** About 50 fF of wiring on otaz (and on qfgz once the
+PMOS copies were lagged too) lengthens the copies' lag, and with the Miller fringe the excess at tt went from 3.4 to
+4.6 % and at ff_cold from 5.8 to 7.6 %. The lag resistors went from 200 and 120 um to 170 and 105 um, which puts
+the extracted excess within 0.2 % of the schematic's before the change at every corner. The schematic carries the
+drawn lengths, since LVS compares them.
+
 ## Trim arrays and limiter
 
 **A plain degenerated pair cannot set G_L with its resistor at a 110 mV knee.** In weak inversion R_L gm/2 is at
@@ -133,6 +167,14 @@ differed by up to 900 Hz and the difference spectrum read the carrier's residue 
 bench now runs one macro twice in one deck, clean and then rippled (the run keeps its mismatch draw across the
 `alter` of the square source), and the post-processing interpolates the clean run onto the rippled run's time
 grid before taking the difference. At the nominal tt sample both methods agree within 0.3 dB.
+
+**The copies' lag let supply ripple through.** The lag that cancels alpha's lead sat on the NMOS copy gates only.
+The QFG gate passes 0.15 of VDD ripple to every PMOS; the OTA cancels it at X through the NMOS, but the copies
+received that correction through the 1.5 MHz lag, leaving about omega / omega_p of it (4 % at 60 kHz) on every
+Z output. A second resistor now drives the PMOS copy gates (qfgz) with the same time constant, so both halves of
+each copy lag together. At tt the VDD-to-ZP3 transadmittance at 60 kHz fell from 0.134 to 0.012 uS on the
+schematic, alpha's phase stayed within 0.05 degrees, and over the eight mismatch samples the worst line-weighted
+figure fell from 0.17 to 0.09 uS with the conveyor extracted.
 
 **Ripple feedthrough rises toward the carrier.** A conveyor's VDD-to-Z transadmittance grows in proportion to
 frequency (0.047 uS at 20 kHz, 0.14 uS at 60 kHz, 0.41 uS at 180 kHz at tt), while the square's line k has 1/k of
