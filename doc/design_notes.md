@@ -173,8 +173,9 @@ The QFG gate passes 0.15 of VDD ripple to every PMOS; the OTA cancels it at X th
 received that correction through the 1.5 MHz lag, leaving about omega / omega_p of it (4 % at 60 kHz) on every
 Z output. A second resistor now drives the PMOS copy gates (qfgz) with the same time constant, so both halves of
 each copy lag together. At tt the VDD-to-ZP3 transadmittance at 60 kHz fell from 0.134 to 0.012 uS on the
-schematic, alpha's phase stayed within 0.05 degrees, and over the eight mismatch samples the worst line-weighted
-figure fell from 0.17 to 0.09 uS with the conveyor extracted.
+schematic and alpha's phase stayed within 0.05 degrees. Over the eight mismatch samples the worst line-weighted
+figure is set by replica mismatch at 20 kHz and stayed at 0.17 uS on the schematic; with the conveyor extracted,
+its devices drawn as fingers, it is 0.09 uS.
 
 **Ripple feedthrough rises toward the carrier.** A conveyor's VDD-to-Z transadmittance grows in proportion to
 frequency (0.047 uS at 20 kHz, 0.14 uS at 60 kHz, 0.41 uS at 180 kHz at tt), while the square's line k has 1/k of
