@@ -11,15 +11,25 @@ from .measure import (edge_time, envelope, flatness, frequency, harmonics, lag_d
 STEADY_S = 1e-3
 MIN_SWING_V = 0.3
 MAX_SPREAD = 0.05
+VECTORS = ("v(iout_i)", "v(iout_q)", "v(vcm)", "v(vdd)", "i(vsup)")
 
 
 def figures(plot):
     """The osc bench's figures, and the reason startup_ms is withheld (None when it is given)."""
-    require(plot, ("time", "v(iout_i)", "v(iout_q)", "v(vcm)", "v(en)", "v(vdd)", "i(vsup)"))
+    require(plot, ("time", "v(en)") + VECTORS)
+    time = plot["time"]
+    supply = float(np.median(plot["v(vdd)"]))
+    return steady_figures(plot, edge_time(time, plot["v(en)"], supply / 2))
+
+
+def steady_figures(plot, started):
+    """Figures of steady I and Q over the last STEADY_S, with start-up counted from started (s).
+
+    Returns (values, the reason startup_ms is withheld or None).
+    """
+    require(plot, ("time",) + VECTORS)
     time = plot["time"]
     stop = float(time[-1])
-    supply = float(np.median(plot["v(vdd)"]))
-    enabled = edge_time(time, plot["v(en)"], supply / 2)
     outputs = {"i": plot["v(iout_i)"] - plot["v(vcm)"], "q": plot["v(iout_q)"] - plot["v(vcm)"]}
 
     # Frequency and whole periods of the steady window
@@ -36,10 +46,10 @@ def figures(plot):
         "power_uw": 1e6 * mean_power(time, plot["v(vdd)"], -plot["i(vsup)"], stop - STEADY_S, stop),
     }
 
-    # Start-up from the EN edge, given only for a steady oscillation of full swing
-    withheld, latest = None, enabled
+    # Start-up, given only for a steady oscillation of full swing
+    withheld, latest = None, started
     for name, signal in outputs.items():
-        times, peaks = envelope(time, signal, enabled, stop, f0)
+        times, peaks = envelope(time, signal, started, stop, f0)
         spread = flatness(times, peaks, stop - STEADY_S)
         swing = values[f"amp_{name}_mvpp"] / 1e3
         if swing < MIN_SWING_V or spread > MAX_SPREAD:
@@ -49,7 +59,7 @@ def figures(plot):
         _, reached = settling(times, peaks, stop - STEADY_S)
         latest = max(latest, reached)
     if withheld is None:
-        values["startup_ms"] = 1e3 * (latest - enabled)
+        values["startup_ms"] = 1e3 * (latest - started)
     return values, withheld and f"startup_ms withheld, {withheld}"
 
 
