@@ -1,12 +1,10 @@
-R2 array resistance at every T2 code, ss 1.6 V -40 C
-* typed out by benches/unit/gen/bench_r21.py
-.include ../../cells/r2_array.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp -40
+R2 array resistance
+.param vdd=1.8
+.csparam supply={vdd}
 
 * supply and mid-rail
-VDD vdd 0 1.6
-VCM vcms 0 0.960
+VDD vdd 0 {vdd}
+VCM vcms 0 {0.6*vdd}
 RCM vcms b 100
 
 * T2 bits through 1 kOhm
@@ -15,30 +13,35 @@ V20 t20s 0 0
 R21 t21s t21 1k
 R20 t20s t20 1k
 
-VA vas 0 1.060
+* 100 mV across the array through 100 Ohm
+VA vas 0 {0.6*vdd+0.1}
 RA vas a 100
 XDUT a b t21 t20 vdd 0 r2_array
 
 .control
+* scalars made before the first analysis live in the constant plot and survive every op
 let rr = vector(4)
 let target = vector(4)
 let target[0] = 1.5625
 let target[1] = 1
 let target[2] = 0.7305
 let target[3] = 0.5407
+let level = 0
 let code = 0
 while code < 4
-  let b1 = floor(code/2)
-  let b0 = code - 2*b1
-  alter V21 = $&b1*1.6
-  alter V20 = $&b0*1.6
+  let level = floor(code/2)*supply
+  alter V21 = $&level
+  let level = (code - 2*floor(code/2))*supply
+  alter V20 = $&level
   op
   let rr[code] = (v(a) - v(b)) / (-i(VA))
   let code = code + 1
 end
-let r2_default_kohm = rr[1]/1e3
+
+* ratios against the default code 01
 let ratio = rr/rr[1]
 let err = 100*(ratio/target - 1)
+let r2_default_kohm = rr[1]/1e3
 let r2_00_kohm = rr[0]/1e3
 let r2_10_kohm = rr[2]/1e3
 let r2_11_kohm = rr[3]/1e3

@@ -1,14 +1,14 @@
-R3 array resistance at every code, tt 1.8 V 27 C
-* typed out by benches/unit/gen/bench_r3.py
-.include ../../cells/r3_array.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
+R3 array resistance, switches and leakage
+.param vdd=1.8
+.csparam supply={vdd}
 
 * supply and mid-rail
-VDD vdd 0 1.8
-VCM vcms 0 1.080
+VDD vdd 0 {vdd}
+VCM vcms 0 {0.6*vdd}
 RCM vcms b 100
-VA vas 0 1.180
+
+* 100 mV across the array through 100 Ohm
+VA vas 0 {0.6*vdd+0.1}
 RA vas a 100
 
 * trim bits through 1 kOhm
@@ -36,32 +36,38 @@ let r = 0
 let ron = 0
 let leak = 0
 let bit = 0
+let level = 0
 let va = 0
 let vb = 0
+let vmid = 0.6*supply
 let code = 0
+
+* resistance at every code
 while code < 32
-  let b4 = floor(code/16)
-  let b3 = floor(code/8) - 2*floor(code/16)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b0 = code - 2*floor(code/2)
-  alter V4 = $&b4*1.8
-  alter V3 = $&b3*1.8
-  alter V2 = $&b2*1.8
-  alter V1 = $&b1*1.8
-  alter V0 = $&b0*1.8
+  let level = floor(code/16)*supply
+  alter V4 = $&level
+  let level = (floor(code/8) - 2*floor(code/16))*supply
+  alter V3 = $&level
+  let level = (floor(code/4) - 2*floor(code/8))*supply
+  alter V2 = $&level
+  let level = (floor(code/2) - 2*floor(code/4))*supply
+  alter V1 = $&level
+  let level = (code - 2*floor(code/2))*supply
+  alter V0 = $&level
   op
   let rr[code] = (v(a) - v(b)) / (-i(VA))
   let code = code + 1
 end
+
+* reach and steps in frequency, which goes as 1/sqrt(R3): code 0 is the highest
 let rk = rr[0,30]
 let rn = rr[1,31]
 let steps = 100*(sqrt(rn/rk) - 1)
 let r3_default_kohm = rr[12]/1e3
 let r3_min_kohm = rr[0]/1e3
 let r3_max_kohm = rr[31]/1e3
-let r3_down_pct = 100*(sqrt(rr[12]/rr[0]) - 1)
-let r3_up_pct = 100*(1 - sqrt(rr[12]/rr[31]))
+let r3_up_pct = 100*(sqrt(rr[12]/rr[0]) - 1)
+let r3_down_pct = 100*(1 - sqrt(rr[12]/rr[31]))
 let r3_step_pct = vecmax(steps)
 let r3_step_min_pct = vecmin(steps)
 echo "r3_default_kohm = $&r3_default_kohm"
@@ -76,12 +82,12 @@ echo "r3_step_min_pct = $&r3_step_min_pct"
 let ru = (rr[31] - rr[0])/31
 let off = -0.35
 while off < 0.36
-  let vb = 1.080 + off
+  let vb = vmid + off
   let va = vb + 0.1
   alter VCM = $&vb
   alter VA = $&va
   foreach c 0 31
-    let bit = $c/31*1.8
+    let bit = $c/31*supply
     alter V4 = $&bit
     alter V3 = $&bit
     alter V2 = $&bit
@@ -100,19 +106,19 @@ let r3_ron_max_pct = 100*ronmax/ru
 echo "r3_ron_max_pct = $&r3_ron_max_pct"
 
 * leakage with A and B both at mid-rail, at the extreme codes and the default
-alter VCM = 1.080
-alter VA = 1.080
+alter VCM = $&vmid
+alter VA = $&vmid
 foreach c 0 12 31
-  let b4 = floor($c/16)
-  let b3 = floor($c/8) - 2*floor($c/16)
-  let b2 = floor($c/4) - 2*floor($c/8)
-  alter V4 = $&b4*1.8
-  alter V3 = $&b3*1.8
-  alter V2 = $&b2*1.8
-  let b1 = floor($c/2) - 2*floor($c/4)
-  let b0 = $c - 2*floor($c/2)
-  alter V1 = $&b1*1.8
-  alter V0 = $&b0*1.8
+  let level = floor($c/16)*supply
+  alter V4 = $&level
+  let level = (floor($c/8) - 2*floor($c/16))*supply
+  alter V3 = $&level
+  let level = (floor($c/4) - 2*floor($c/8))*supply
+  alter V2 = $&level
+  let level = (floor($c/2) - 2*floor($c/4))*supply
+  alter V1 = $&level
+  let level = ($c - 2*floor($c/2))*supply
+  alter V0 = $&level
   op
   let leak = abs(i(VA))
   if leak > leakmax

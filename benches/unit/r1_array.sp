@@ -1,13 +1,10 @@
-R1 start margin against R2 at every T2 and T1 code, ss 1.6 V -40 C
-* typed out by benches/unit/gen/bench_r21.py
-.include ../../cells/r1_array.spice
-.include ../../cells/r2_array.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp -40
+R1 start margin against R2
+.param vdd=1.8
+.csparam supply={vdd}
 
 * supply and mid-rail
-VDD vdd 0 1.6
-VCM vcms 0 0.960
+VDD vdd 0 {vdd}
+VCM vcms 0 {0.6*vdd}
 RCM vcms b 100
 
 * T2 bits through 1 kOhm
@@ -25,28 +22,40 @@ R11 t11s t11 1k
 R10 t10s t10 1k
 
 * both arrays from one drive, each through 100 Ohm
-VA vas 0 1.060
+VA vas 0 {0.6*vdd+0.1}
 RA1 vas a1 100
 RA2 vas a2 100
 X1 a1 b t21 t20 t12 t11 t10 vdd 0 r1_array
 X2 a2 b t21 t20 vdd 0 r2_array
 
 .control
+* scalars made before the first analysis live in the constant plot and survive every op
 let dd = vector(32)
+let level = 0
+let r1 = 0
+let r2 = 0
+let d = 0
+let b1 = 0
+let b0 = 0
+let t1 = 0
 let t2 = 0
+
+* delta = 1 - R1/R2 at every code
 while t2 < 4
   let b1 = floor(t2/2)
   let b0 = t2 - 2*b1
-  alter V21 = $&b1*1.6
-  alter V20 = $&b0*1.6
+  let level = b1*supply
+  alter V21 = $&level
+  let level = b0*supply
+  alter V20 = $&level
   let t1 = 0
   while t1 < 8
-    let c2 = floor(t1/4)
-    let c1 = floor(t1/2) - 2*c2
-    let c0 = t1 - 2*floor(t1/2)
-    alter V12 = $&c2*1.6
-    alter V11 = $&c1*1.6
-    alter V10 = $&c0*1.6
+    let level = floor(t1/4)*supply
+    alter V12 = $&level
+    let level = (floor(t1/2) - 2*floor(t1/4))*supply
+    alter V11 = $&level
+    let level = (t1 - 2*floor(t1/2))*supply
+    alter V10 = $&level
     op
     let r1 = (v(a1) - v(b)) / ((v(vas) - v(a1))/100)
     let r2 = (v(a2) - v(b)) / ((v(vas) - v(a2))/100)
@@ -57,6 +66,8 @@ while t2 < 4
   end
   let t2 = t2 + 1
 end
+
+* spread of each T1 code across T2
 let dmax = vector(8)
 let dmin = vector(8)
 let k = 0
@@ -70,6 +81,8 @@ while k < 8
   let dmin[k] = vecmin(col)
   let k = k + 1
 end
+
+* steps between neighbouring T1 codes
 let steps = vector(28)
 let j = 0
 let t2 = 0

@@ -1,7 +1,4 @@
-* bias unit bench: output currents, compliance, supply and power-down
-.include ../../cells/bias.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
+Bias distribution currents
 .param vdd=1.8
 
 * supply and reference
@@ -43,6 +40,7 @@ VCK ck 0 {0.6*vdd+0.12}
 VCSQ cs 0 {0.25*vdd}
 
 .control
+* output currents at the operating point
 op
 let vd = v(VDD)
 let ib1_ua = i(V1)*1e6
@@ -66,21 +64,29 @@ set kspv = "$&ksp"
 set sspv = "$&ssp"
 set vdv = "$&vd"
 print iref_pin_ua ib1_ua ib2_ua ibv_ua ibl_ua ibk_ua ibs_na ib1_vs_pin_pct vibk vpc vpg vsd_mirror idd_ua
+
+* IB1 over the conveyor's 0.3 to 0.9 V
 dc VC1 0.3 0.9 0.01
 meas dc i1max max i(VC1)
 meas dc i1min min i(VC1)
 let ib1_var_pct = (i1max-i1min)/abs(i1max)*100
 print ib1_var_pct
+
+* IBK over the kick resistor's span
 dc VCK $kstv $kspv 0.005
 meas dc ikmax max i(VCK)
 meas dc ikmin min i(VCK)
 let ibk_var_pct = (ikmax-ikmin)/abs(ikmax)*100
 print ibk_var_pct
+
+* IBS over the timing ramp
 dc VCSQ 0 $sspv 0.01
 meas dc ismax max i(VCSQ)
 meas dc ismin min i(VCSQ)
 let ibs_var_pct = (ismax-ismin)/abs(ismax)*100
 print ibs_var_pct
+
+* powered down
 alter VPDS dc = $vdv
 alter VPDBS dc = 0
 op

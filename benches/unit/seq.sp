@@ -1,8 +1,4 @@
-* seq unit bench: enable, disable, re-enable with the bias block
-.include ../../cells/bias.spice
-.include ../../cells/seq.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
+Sequencer enable cycle
 .param vdd=1.8
 
 * supplies, separate for the sequencer

@@ -1,11 +1,8 @@
-* ccii unit ac bench
-.include ../../cells/ccii.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vsup=1.8 vmid={0.6*vsup}
+Conveyor small-signal and range
+.param vdd=1.8 vmid={0.6*vdd}
 
 * supplies and mid-rail
-VDD vdd 0 {vsup} ac 0
+VDD vdd 0 {vdd} ac 0
 VSS vss 0 0
 VCMS vcms 0 {vmid}
 RCM vcms vcm 1k
@@ -17,7 +14,7 @@ XMR1 ib dref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58
 
 * hold released
 VHOLD hold 0 0
-VHOLDB holdb 0 {vsup}
+VHOLDB holdb 0 {vdd}
 
 * y source through 1 kOhm
 VY ys vcm 0 ac 1
@@ -46,6 +43,7 @@ XC23 zl3 vcm sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 VMZN zn vcm 0
 
 .control
+* quiescent point
 op
 * take out the bench reference diode, 1 uA
 let idd_ua = -i(vdd)*1e6 - 1
@@ -119,5 +117,15 @@ meas ac gvdd_x_us find gx at=20k
 * share of the vdd ripple the quasi-floating gate follows
 let kq = mag(v(xc1.qfg))
 meas ac qfg_vdd_follow find kq at=20k
+
+* follower error over node A's swing, VCM - 0.28 V to VCM + 0.34 V
+dc VY -0.28 0.34 0.01
+let e = v(x) - v(y)
+let last = length(e) - 1
+let err_lo_mv = e[0]*1e3
+let err_hi_mv = e[last]*1e3
+let vy_lo = v(y)[0]
+let vy_hi = v(y)[last]
+print vy_lo vy_hi err_lo_mv err_hi_mv
 .endc
 .end

@@ -1,58 +1,0 @@
-R2 array resistance at every T2 code, tt 1.8 V 27 C
-* typed out by benches/unit/gen/bench_r21.py
-.include ../../cells/r2_array.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-
-* supply and mid-rail
-VDD vdd 0 1.8
-VCM vcms 0 1.080
-RCM vcms b 100
-
-* T2 bits through 1 kOhm
-V21 t21s 0 0
-V20 t20s 0 0
-R21 t21s t21 1k
-R20 t20s t20 1k
-
-VA vas 0 1.180
-RA vas a 100
-XDUT a b t21 t20 vdd 0 r2_array
-
-.control
-let rr = vector(4)
-let target = vector(4)
-let target[0] = 1.5625
-let target[1] = 1
-let target[2] = 0.7305
-let target[3] = 0.5407
-let code = 0
-while code < 4
-  let b1 = floor(code/2)
-  let b0 = code - 2*b1
-  alter V21 = $&b1*1.8
-  alter V20 = $&b0*1.8
-  op
-  let rr[code] = (v(a) - v(b)) / (-i(VA))
-  let code = code + 1
-end
-let r2_default_kohm = rr[1]/1e3
-let ratio = rr/rr[1]
-let err = 100*(ratio/target - 1)
-let r2_00_kohm = rr[0]/1e3
-let r2_10_kohm = rr[2]/1e3
-let r2_11_kohm = rr[3]/1e3
-let r2_00_ratio = ratio[0]
-let r2_10_ratio = ratio[2]
-let r2_11_ratio = ratio[3]
-let r2_ratio_err_max_pct = vecmax(abs(err))
-echo "r2_default_kohm = $&r2_default_kohm"
-echo "r2_00_kohm = $&r2_00_kohm"
-echo "r2_10_kohm = $&r2_10_kohm"
-echo "r2_11_kohm = $&r2_11_kohm"
-echo "r2_00_ratio = $&r2_00_ratio"
-echo "r2_10_ratio = $&r2_10_ratio"
-echo "r2_11_ratio = $&r2_11_ratio"
-echo "r2_ratio_err_max_pct = $&r2_ratio_err_max_pct"
-.endc
-.end

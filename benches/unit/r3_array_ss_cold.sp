@@ -1,125 +1,0 @@
-R3 array resistance at every code, ss 1.6 V -40 C
-* typed out by benches/unit/gen/bench_r3.py
-.include ../../cells/r3_array.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp -40
-
-* supply and mid-rail
-VDD vdd 0 1.6
-VCM vcms 0 0.960
-RCM vcms b 100
-VA vas 0 1.060
-RA vas a 100
-
-* trim bits through 1 kOhm
-V4 t4s 0 0
-V3 t3s 0 0
-V2 t2s 0 0
-V1 t1s 0 0
-V0 t0s 0 0
-R4 t4s t4 1k
-R3 t3s t3 1k
-R2 t2s t2 1k
-R1 t1s t1 1k
-R0 t0s t0 1k
-
-XDUT a b t4 t3 t2 t1 t0 vdd 0 r3_array
-
-.control
-* scalars made before the first analysis live in the constant plot and survive every op
-let rr = vector(32)
-let ru = 0
-let ronmax = 0
-let leakmax = 0
-let off = 0
-let r = 0
-let ron = 0
-let leak = 0
-let bit = 0
-let va = 0
-let vb = 0
-let code = 0
-while code < 32
-  let b4 = floor(code/16)
-  let b3 = floor(code/8) - 2*floor(code/16)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b0 = code - 2*floor(code/2)
-  alter V4 = $&b4*1.6
-  alter V3 = $&b3*1.6
-  alter V2 = $&b2*1.6
-  alter V1 = $&b1*1.6
-  alter V0 = $&b0*1.6
-  op
-  let rr[code] = (v(a) - v(b)) / (-i(VA))
-  let code = code + 1
-end
-let rk = rr[0,30]
-let rn = rr[1,31]
-let steps = 100*(sqrt(rn/rk) - 1)
-let r3_default_kohm = rr[12]/1e3
-let r3_min_kohm = rr[0]/1e3
-let r3_max_kohm = rr[31]/1e3
-let r3_down_pct = 100*(sqrt(rr[12]/rr[0]) - 1)
-let r3_up_pct = 100*(1 - sqrt(rr[12]/rr[31]))
-let r3_step_pct = vecmax(steps)
-let r3_step_min_pct = vecmin(steps)
-echo "r3_default_kohm = $&r3_default_kohm"
-echo "r3_min_kohm = $&r3_min_kohm"
-echo "r3_max_kohm = $&r3_max_kohm"
-echo "r3_down_pct = $&r3_down_pct"
-echo "r3_up_pct = $&r3_up_pct"
-echo "r3_step_pct = $&r3_step_pct"
-echo "r3_step_min_pct = $&r3_step_min_pct"
-
-* switch resistance over VCM +-0.35 V, all bypass gates (code 0) then all series gates (code 31)
-let ru = (rr[31] - rr[0])/31
-let off = -0.35
-while off < 0.36
-  let vb = 0.960 + off
-  let va = vb + 0.1
-  alter VCM = $&vb
-  alter VA = $&va
-  foreach c 0 31
-    let bit = $c/31*1.6
-    alter V4 = $&bit
-    alter V3 = $&bit
-    alter V2 = $&bit
-    alter V1 = $&bit
-    alter V0 = $&bit
-    op
-    let r = (v(a) - v(b)) / (-i(VA))
-    let ron = (r - (36 + $c)*ru)/5
-    if ron > ronmax
-      let ronmax = ron
-    end
-  end
-  let off = off + 0.07
-end
-let r3_ron_max_pct = 100*ronmax/ru
-echo "r3_ron_max_pct = $&r3_ron_max_pct"
-
-* leakage with A and B both at mid-rail, at the extreme codes and the default
-alter VCM = 0.960
-alter VA = 0.960
-foreach c 0 12 31
-  let b4 = floor($c/16)
-  let b3 = floor($c/8) - 2*floor($c/16)
-  let b2 = floor($c/4) - 2*floor($c/8)
-  alter V4 = $&b4*1.6
-  alter V3 = $&b3*1.6
-  alter V2 = $&b2*1.6
-  let b1 = floor($c/2) - 2*floor($c/4)
-  let b0 = $c - 2*floor($c/2)
-  alter V1 = $&b1*1.6
-  alter V0 = $&b0*1.6
-  op
-  let leak = abs(i(VA))
-  if leak > leakmax
-    let leakmax = leak
-  end
-end
-let r3_leak_na = leakmax*1e9
-echo "r3_leak_na = $&r3_leak_na"
-.endc
-.end
