@@ -169,7 +169,8 @@ class Runner:
         folder = self.out / crossing / name
         command = [self.signoff, "sim", CONFIG, bench, "--corner", crossing, "--samples", "0", "-j", "1",
                    "--out", str(folder), *(f"--at={key}={value}" for key, value in codes.items())]
-        command += [] if self.drawn else ["--schematic"]
+        # block decks probe devices by name, which only the schematic keeps; the macro benches take the drawing
+        command += [] if self.drawn and bench not in BLOCKS else ["--schematic"]
         run = Run(crossing, bench, codes, folder=str(folder), command=" ".join(command))
         with self.slots.hold(0 if bench == "margin" else 1):
             try:
