@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below came with a
 failing case worked by hand; the plan was fixed before any circuit was drawn. A second reading of the plan
 against the specification added cases C1 to C3. Faults that the first simulations of the macro found in the
-plan, D1 and D2, were reviewed the same way. The last column names the test or run that covers each row.
+plan, D1 and D2, were reviewed the same way. A review of the first landed macro, its runs repeated on a clean
+clone and at the crossings, added cases E1 to E7. The last column names the test or run that covers each row.
 A run made outside CI says so, with its result and date.
 
 .. list-table::
@@ -22,9 +23,10 @@ A run made outside CI says so, with its result and date.
        code needs.
      - fatal
      - The mid-rail comes from the divider at 0.6 VDD, so node A has a window of 0.74 to 1.3 V at 1.6 V.
-     - ``benches/unit/ccii_range.sp`` at ss, 1.6 V, -40 C, outside CI (2026-12-25, schematic, the kit's ss
-       section with nominal passives): follower error +0.47 mV with Y at 0.68 V (VCM - 0.28 V) and -0.69 mV at
-       1.3 V, alpha 1.0014. The ``osc`` rows at ss_cold run in CI.
+     - The conveyor's block deck (its range sweep) at ss, 1.6 V, -40 C, outside CI (2026-12-25, schematic, the
+       kit's ss section with nominal passives): follower error +0.47 mV with Y at 0.68 V (VCM - 0.28 V) and
+       -0.69 mV at 1.3 V. In the crossings run with low passives the error at VCM + 0.34 V is -11.9 mV. The
+       ``osc`` rows at ss_cold run in CI.
    * - R2
      - A limiter of anti-parallel diode-connected MOS has a knee that moves with the threshold voltage over
        corners and differs between its halves through body effect, so amplitude wanders and even
@@ -64,7 +66,8 @@ A run made outside CI says so, with its result and date.
        well at VDD 0.85 to 1.08 V, so a transmission gate of regular devices opens near mid-rail.
      - serious
      - lvt switches, each PMOS in its own n-well tied to its source, sized over VCM +- 0.35 V at ss_cold.
-     - ``model`` rows at ss_cold (CI); unit decks ``benches/unit/r*_array_ss_cold.sp``.
+     - ``model`` rows at ss_cold (CI); the arrays' block decks in the crossings run (switch resistance 9.4 % of
+       a unit at ss, 1.6 V, -40 C with low passives, worst step 1.377 %).
    * - R8
      - With EN low the divider is off and the tank floats, so the next enable starts from an unknown state.
      - minor
@@ -127,8 +130,10 @@ A run made outside CI says so, with its result and date.
      - The conveyor as built holds its follower error under 0.5 mV down to Y = 0.68 V at that corner, so the
        mid-rail stays at 0.6 VDD and node A may reach 280 mV below it at 1.6 V. Whether the trimmed code at that
        crossing keeps its amplitude inside the window is what the case asks, and only the trim can run it.
-     - Not built yet: ``osc`` at the trimmed code in the crossings needs the trim bench. Listed in
-       ``signoff/pending``.
+     - ``osc`` at that crossing outside CI (2026-12-25, schematic, ``signoff sim`` on a configuration with its
+       corner, before the copies' lag changed): at T2 = 00, T3 = 10110 (49.9 kHz), T1 = 100 to 110 give 329 to
+       438 mVpp on IOUT_I with THD at most 0.99 %, and ``make crossings`` finds the same three codes. Closed; the
+       trim's own choice of T1 comes with the trim.
    * - D1
      - HOLD tied node A to VKICK, a 120 kOhm source. While the conveyors wake up, ZP1 (positive feedback at A)
        can sink several uA and pull A below the conveyor's input range, where the state latches. Two of eight
@@ -146,3 +151,62 @@ A run made outside CI says so, with its result and date.
        cancels the phase lead on every Z output.
      - ``margin`` bench at every corner and eight samples, outside CI (2026-12-25, schematic): excess 1.9 to
        6.0 % over the samples at tt; ``osc`` rows at every corner (CI).
+   * - E2
+     - The limiter's super-source followers are feedback amplifiers, and their stability was shown only in unit
+       decks outside CI. Once measured, the loop had 39 degrees of phase margin at tt with 72 fF on each inner
+       node.
+     - serious
+     - 0.42 pF on each inner node; the ``loop`` bench reads each follower's return ratio from the impedance matrix
+       of its two loop nodes, T = -z_dx z_xd / (z_xx z_dd), with no probe in the cell.
+     - ``loop`` row loop_pm_lim (own, at least 45 degrees) at every corner (CI): 58.8 to 60.7 degrees.
+   * - E3
+     - The ``osc`` bench runs at eight mismatch samples, but THD and amplitude were held only at the corners, so
+       an offset-driven harmonic or a low-excess sample would pass unseen.
+     - minor
+     - Rows of the project's own on THD and amplitude of both outputs at the eight samples; they cost no run.
+     - ``osc`` rows thd_i_mc, thd_q_mc, amp_i_mc, amp_q_mc (CI).
+   * - E4
+     - The block decks in ``benches/unit/`` were typed out per corner and named the kit's path, so none could run
+       at a crossing.
+     - minor
+     - One deck a block, fed its corner, models and temperature by signoff; a configuration outside
+       ``signoff/`` holds the crossings.
+     - ``make crossings`` (outside CI), recorded in the project's crossings document.
+   * - E6
+     - VDD ramps from 0 in 1 ms with EN tied to it through 1 kOhm. The timer charged as soon as the bias woke and
+       HOLD fell while the supply still rose, so the QFG gates kept 0.15 of the rest of the step: 31.8 kHz with
+       THD of 23.9 and 44.5 % at ss_cold, 187 and 228 uW at tt and ff_cold against 139 and 152 uW.
+     - serious
+     - The sequencer senses the supply's rise: a MIM from VDD into a diode whose copy, 60 times wider, holds
+       the timing capacitor empty while VDD rises faster than about 100 V/s; HOLD falls 0.6 to 0.9 ms after the
+       ramp ends, so the QFG gates are reset at the settled supply. Ramps slower than about 15 ms still escape
+       (a 30 ms ramp at ss_cold leaves 12 mV on the QFG gates); a QFG reset that follows the supply is not built.
+     - ``poweron`` rows poweron_* at every corner (CI). Schematic, 2026-12-25: 139.0 uW at tt, start-up 0.82 to
+       1.29 ms from the end of the ramp, steady figures equal to osc's within 0.6 uW and 0.004 %. A 10 ms ramp at
+       ss_cold and ss_hot, outside CI: start-up 0.91 and 0.98 ms, figures equal to osc's.
+   * - E7
+     - The ripple bench held a clean and a rippled macro, each with its own mismatch draw; at the eight tt
+       samples their carriers differed by up to 900 Hz and the difference read -1 to -48 dBc. The rippled
+       output alone read down to -49.1 dBc, its worst line at 60 kHz, where the tank lifts any current injected
+       at nodes A and B.
+     - serious
+     - One macro run twice in one deck, clean and then rippled, the clean run aligned onto the rippled carrier
+       (the square pulls f0 by tens of ppm). At the path: the copies' PMOS gates lag with their NMOS gates, so
+       the supply ripple the OTA cancels at X reaches both halves of each copy together (60 kHz transadmittance
+       0.134 to 0.012 uS at tt, schematic). ``psr`` is held over the square's lines from 20 to 180 kHz.
+     - ``ripple`` rows at every corner and ``psr`` row ripple_gm at eight samples (CI); ``make ripple-mc``
+       outside CI, 2026-12-25, both conveyors extracted: rows ripple_spur_i_mc and ripple_spur_q_mc met at all
+       eight samples, worst -50.8 dBc (IOUT_I, sample 7), best -59.6 dBc.
+   * - E1
+     - At the trimmed code the T1 codes that meet amplitude and THD on both outputs spanned one or two, and none
+       at ff, 1.6 V, 85 C with low passives: the small-signal excess ran from 1.3 % at T2 = 00 to 8.9 % at T2 = 11,
+       the amplitude rose 25 % and more per T1 step, and at T2 = 00 node A swings 1.56 times the output with IOUT_I
+       the smaller of the two outputs.
+     - serious
+     - In part: a stiffer limiter (G_L R2 from 9.2 to 13.8 %, a T1 step moves the amplitude about 15 %) and R1 a
+       share of each R2 branch of its own (0.875, 0.855, 0.855, 0.84), so the default T1 sits near 3 % of excess on
+       every branch. Left: R2 alone carries the coarse trim, so the I/Q ratio (0.8 to 1.25) and node A's swing
+       follow T2; the fix is a coarse step that scales R2 and R3 together. Listed in ``signoff/pending``.
+     - ``make crossings`` (outside CI), recorded in the project's crossings document: three codes at ss, 1.6 V,
+       -40 C with low passives and at ff, 1.6 V, 85 C with high passives; one code at ff, 1.6 V, 85 C and ss, 1.6 V,
+       85 C with low passives and at ff, 2.0 V, -40 C with high passives.

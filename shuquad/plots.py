@@ -41,7 +41,7 @@ def main(argv=None):
         print("usage: python3 -m shuquad.plots osc RAWFILE PNGFILE", file=sys.stderr)
         return 2
     try:
-        osc_figure(argv[1], argv[2], "osc bench, tt, schematic")
+        osc_figure(argv[1], argv[2], "osc bench, tt, conveyors extracted")
     except (raw.RawError, KeyError) as error:
         print(f"plots: failed: {error}")
         return 1

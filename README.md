@@ -23,57 +23,84 @@ degrees.
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads (no block is drawn yet). They come from the
-sign-off run of 2026-12-25 on commit a34f91a (`make test` in a clean clone): corners tt (1.8 V, 27 C), ss_hot
+Both conveyors are simulated on the extracted netlist of the drawn layout (capacitance only); the bias,
+mid-rail buffer, sequencer, trim arrays and limiter are schematics with estimated wire loads. The figures come
+from the CI run of 2026-12-25 on commit c2307c5 (`.ci/run` on a clean clone): corners tt (1.8 V, 27 C), ss_hot
 (1.6 V, 85 C), ss_cold (1.6 V, -40 C) and ff_cold (2.0 V, -40 C), with the kit's high passives at ss and low at
 ff, and eight mismatch samples at tt where a row asks for them. The default code is T2 = 01, T3 = 01100,
-T1 = 101.
+T1 = 101. Rows marked "own" are the project's, beside the specification's.
 
 | figure | limit | worst (where) | range | bench |
 |---|---|---|---|---|
-| frequency, default code, tt | 48.5 to 51.5 kHz | 50.01 kHz | | osc |
-| frequency, default code, every corner | 36 to 70 kHz | 38.84 kHz (ss_hot) | 38.84 to 66.53 kHz | osc |
-| lag of IOUT_Q behind IOUT_I | 88 to 92 deg | 90.63 deg (ff_cold) | 89.79 to 90.63 deg | osc |
-| THD, IOUT_I | at most 1 % | 0.85 % (ff_cold) | 0.53 to 0.85 % | osc |
-| THD, IOUT_Q | at most 1 % | 0.76 % (ff_cold) | 0.40 to 0.76 % | osc |
-| amplitude, IOUT_I | at least 300 mVpp | 470 mVpp (ss_cold) | 470 to 738 mVpp | osc |
-| amplitude, IOUT_Q | at least 300 mVpp | 492 mVpp (ss_cold) | 492 to 770 mVpp | osc |
-| start-up to 90 % from the EN edge | at most 2 ms | 0.40 ms (tt, sample 1) | 0.33 to 0.40 ms | osc |
-| power at 1.8 V, tt | at most 250 uW | 139 uW | | osc |
-| ripple spur, IOUT_I | at most -50 dBc | -52.6 dBc (tt) | -55.1 to -52.6 dBc | ripple |
-| ripple spur, IOUT_Q | at most -50 dBc | -53.5 dBc (tt) | -55.5 to -53.5 dBc | ripple |
-| VDD-to-ZP3 transadmittance at 20 kHz | at most 0.3 uS | 0.17 uS (tt, sample 7) | 0.05 to 0.17 uS | psr |
-| follower bandwidth, conveyor 1 in place | at least 5 MHz | 7.2 MHz (ss_hot) | 7.2 to 10.3 MHz | ccii |
-| follower bandwidth, conveyor 2 in place | at least 5 MHz | 17.1 MHz (ss_hot) | 17.1 to 24.0 MHz | ccii |
-| follower bandwidth, one conveyor, heavier load | at least 5 MHz | 11.6 MHz (ss_hot) | 11.6 to 16.8 MHz | bw (ccii configuration) |
-| phase margin, conveyor 1 / 2 | at least 45 deg | 72.0 / 55.9 deg (ss_cold) | | loop |
-| phase margin, mid-rail buffer | at least 45 deg | 79.2 deg (ff_cold) | | loop |
-| QFG high-pass corner at 85 C | at most 500 Hz | 70 Hz (ff_cold) | 0.6 to 70 Hz | qfg |
-| R3 reach below / above the default code | at least 15 % | 15.30 / 15.38 % (ss_cold) | | model |
-| R3 largest step | at most 1.4 % | 1.357 % (ff_cold) | | model |
+| frequency, default code, tt | 48.5 to 51.5 kHz | 49.70 kHz | | osc |
+| frequency, default code, every corner | 36 to 70 kHz | 38.64 kHz (ss_hot) | 38.64 to 66.09 kHz | osc |
+| lag of IOUT_Q behind IOUT_I | 88 to 92 deg | 89.75 deg (ss_hot) | 89.75 to 90.68 deg over corners and samples | osc |
+| THD, IOUT_I | at most 1 % | 0.77 % (ff_cold) | 0.62 to 0.77 % | osc |
+| THD, IOUT_Q | at most 1 % | 0.64 % (ss_hot) | 0.36 to 0.64 % | osc |
+| amplitude, IOUT_I | at least 300 mVpp | 436 mVpp (ss_cold) | 436 to 514 mVpp | osc |
+| amplitude, IOUT_Q | at least 300 mVpp | 458 mVpp (ss_cold) | 458 to 539 mVpp | osc |
+| THD, IOUT_I, 8 samples (own) | at most 1 % | **1.27 % (sample 8), open** | 0.69 to 1.27 % | osc |
+| THD, IOUT_Q, 8 samples (own) | at most 1 % | 0.77 % (sample 8) | 0.31 to 0.77 % | osc |
+| amplitude, IOUT_I / IOUT_Q, 8 samples (own) | at least 300 mVpp | 400 / 414 mVpp (sample 1) | 400 to 600 mVpp | osc |
+| start-up to 90 % from the EN edge | at most 2 ms | 0.30 ms (sample 2) | 0.16 to 0.30 ms | osc |
+| power at 1.8 V, tt | at most 250 uW | 141 uW | | osc |
+| power-on, 1 ms ramp with EN tied to VDD: start-up from the ramp's end (own) | at most 2 ms | 1.22 ms (ss_hot) | 0.66 to 1.22 ms | poweron |
+| power-on: THD I / Q, amplitude I / Q, phase, power at tt (own) | as osc | 0.77 / 0.64 %, 436 / 458 mVpp, 89.75 deg, 141 uW | equal to osc within 0.1 % | poweron |
+| ripple spur, IOUT_I | at most -50 dBc | -54.2 dBc (ff_cold) | -59.1 to -54.2 dBc | ripple |
+| ripple spur, IOUT_Q | at most -50 dBc | -53.4 dBc (ff_cold) | -60.8 to -53.4 dBc | ripple |
+| VDD-to-ZP3 transadmittance over the square's lines, 8 samples (own) | at most 0.3 uS | 0.090 uS (sample 4) | 0.011 to 0.090 uS | psr |
+| follower bandwidth, conveyor 1 in place | at least 5 MHz | 6.59 MHz (ss_hot) | 6.59 to 9.79 MHz | ccii |
+| follower bandwidth, conveyor 2 in place | at least 5 MHz | 15.1 MHz (ss_hot) | 15.1 to 20.6 MHz | ccii |
+| follower bandwidth, one drawn conveyor, heavier load | at least 5 MHz | 10.4 MHz (ss_hot) | 10.4 to 14.8 MHz | bw (ccii configuration) |
+| phase margin, conveyor 1 / 2 | at least 45 deg | 69.4 / 51.6 deg (ss_cold) | | loop |
+| phase margin, mid-rail buffer | at least 45 deg | 79.1 deg (ff_cold) | 79.1 to 83.9 deg | loop |
+| phase margin, limiter's followers (own) | at least 45 deg | 58.8 deg (ss_cold) | 58.8 to 60.7 deg | loop |
+| QFG high-pass corner at 85 C | at most 500 Hz | 69 Hz (ff_cold) | 0.6 to 69 Hz | qfg |
+| R3 reach below / above the default code (schematic) | at least 15 % | 15.30 / 15.38 % (ss_cold) | | model |
+| R3 largest step (schematic) | at most 1.4 % | 1.357 % (ff_cold) | | model |
 | frequency after trim | at most 1 % | pending: the trim is not built | | trim |
 | model against transistors | at most 1 % | pending: the model is not built | | model |
 
-Stretch rows, printed and gating nothing: THD at most 0.3 % is missed (0.85 % worst); the model's temperature
+The drawn conveyor alone (`signoff run signoff/ccii.toml`) ends SIGNOFF PASS: DRC clean in KLayout and Magic,
+LVS matched, 14,841 um2, and its planted layout fault caught. The macro's configuration ends SIGNOFF OPEN:
+what fails is on `signoff/pending`. Outside CI, the ripple rows at the eight samples are met (worst -50.8 dBc,
+`make ripple-mc`), and the crossings runs are recorded in the Crossings page of `doc/`.
+
+Stretch rows, printed and gating nothing: THD at most 0.3 % is missed (0.77 % worst); the model's temperature
 drift is not measured yet.
 
 ![start-up and steady I and Q at tt](doc/osc_tt.png)
 
+![the conveyor as drawn, 171 by 87 um](doc/ccii_layout.png)
+
 ## Using it
 
-You need the sky130A kit under `PDK_ROOT`, ngspice 45 and the sign-off command `signoff`, which judges every
-figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+You need the sky130A kit under `PDK_ROOT`, ngspice 45, Magic, Netgen and KLayout, and the sign-off command
+`signoff`, which judges every figure against the specification's limits. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the list of open items in
+`signoff/pending`.
 
 On a fresh machine:
 
 ```
 make sim     # the osc bench at tt: its figures, and doc/osc_tt.png (start-up and steady I and Q)
-make test    # what CI runs: pytest, then signoff run on each configuration in signoff/
+make test    # what CI runs: the conveyor's layout, pytest, then signoff run on each configuration in signoff/
 ```
 
 `make sim CORNER=ss_hot` runs another corner. `.ci/run` installs the Python packages (numpy, scipy,
 matplotlib, pytest) and runs `make test` with the open items printed first.
+
+The conveyor is drawn by `layout/ccii.tcl`. `make layout` writes `build/layout/ccii.gds`, and `make layout-png`
+renews `doc/ccii_layout.png` from it. Both conveyors in the macro are simulated on the extracted netlist of that
+layout; the other blocks are schematics with estimated wire loads.
+
+Two runs are too long for CI and are made by hand, their results recorded:
+
+| target | what it runs | where the result is kept |
+|---|---|---|
+| `make crossings` | each block's deck, the trim search and the T1 window at the crossings of supply, temperature and the passive corners (`crossings/shuquad.toml`); `CROSSING_JOBS=4` runs four at a time | the Crossings page, under Results |
+| `make ripple-mc` | the ripple rows at the eight mismatch samples (`records/ripple.toml`) | the design review, case E7 |
+| `make margin`, `make reenable` | the small-signal excess at the samples, and a second enable | the design notes |
 
 ## Pins
 
@@ -81,7 +108,7 @@ matplotlib, pytest) and runs `make test` with the open items printed first.
 |---|---|---|
 | VDD, VSS | supply | 1.6 to 2.0 V |
 | IREF | input | 2 uA reference current into the pin |
-| EN | input | enable, CMOS level; low powers the macro down and holds the tank |
+| EN | input | enable, CMOS level; low powers the macro down and holds the tank; may be tied to VDD for supply ramps up to 15 ms |
 | T3_4..T3_0 | input | frequency trim, R3 = 36 + code units, default 01100 |
 | T2_1, T2_0 | input | coarse range, switches R2, R1 and the limiter together, default 01 |
 | T1_2..T1_0 | input | start margin, raises R1 by about 1 % of R2 a step, default 101 |
@@ -93,8 +120,10 @@ matplotlib, pytest) and runs `make test` with the open items printed first.
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block and the top `shuquad.spice`; the trim arrays and the limiter are typed out by the scripts in `cells/gen/` |
-| `benches/` | plain ngspice decks: `osc`, `ripple`, `ccii`, `loop`, `qfg`, `psr`, `margin`, `bw`, and block decks in `benches/unit/` |
-| `shuquad/` | Python package: raw-file reader, waveform measurements, the benches' post-processing, plots |
+| `layout/` | the conveyor's Magic Tcl script and the script that draws its picture |
+| `benches/` | plain ngspice decks: `osc`, `poweron`, `ripple`, `ccii`, `loop`, `qfg`, `psr`, `margin`, `reenable`, `bw`, and one deck a block in `benches/unit/` |
+| `shuquad/` | Python package: raw-file reader, waveform measurements, the benches' post-processing, the crossings run, plots |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the specification's limits and the open items |
-| `doc/` | design review, design notes and plots |
+| `crossings/`, `records/` | configurations run outside CI: the crossings, and the ripple rows at the mismatch samples |
+| `doc/` | design review, design notes, crossings, plots and the conveyor's layout |

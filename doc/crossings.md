@@ -72,13 +72,16 @@ step). They are printed with each run and gate nothing.
 make crossings
 ```
 
-This runs every bench at every crossing through `signoff sim crossings/shuquad.toml BENCH --corner CROSSING
---schematic --samples 0 -j 1`, two runs at a time, one ngspice thread each. Each run has its own folder,
+This builds the conveyor's layout and runs every bench at every crossing through `signoff sim
+crossings/shuquad.toml BENCH --corner CROSSING --samples 0 -j 1`, two runs at a time (`CROSSING_JOBS=4` for
+four), one ngspice thread each. The macro benches (`margin`, `osc`) simulate both conveyors on the extracted
+netlist of the drawn layout, as sign-off does. The block decks run with `--schematic`, because they probe
+devices by name and extraction renumbers them. Each run has its own folder,
 `build/crossings/CROSSING/BENCH_CODES/`, with signoff's deck and logs. At the end the command prints the T1
 window of each crossing and every osc run, writes the records below, and rewrites the tables on this page from
 them. It exits 1 when any block or osc run failed, or a trim missed 1 %, after writing the tables. A whole run
-is 178 runs and takes about two hours of wall time and four hours of CPU, almost all of it in the 63 osc runs
-(the last run's own time is given with the tables).
+is about 180 runs, almost all of its time in the 63 osc runs: about four hours of CPU on schematics and more
+with the conveyors extracted (the last run's own time is given with the tables).
 
 | file in `build/crossings/` | contents |
 |---|---|
@@ -541,3 +544,25 @@ Rows: every row met.
 Rows: every row met.
 
 <!-- end of tables -->
+
+### The first run at all seven crossings
+
+The first whole run started on 2026-12-25 at 05:37 on the schematics, two runs at a time, and took 116 min of
+wall time. The limiter, the R1 array and the conveyor's copy lag changed while it ran, so its crossings did not
+all see one design, and its figures are kept here only as the first look at the T1 window. Its window table:
+
+| crossing | T2 | T3 | f_small (kHz) | error (%) | excess (%) | T1 window | failed block and osc runs | note |
+|---|---|---|---|---|---|---|---|---|
+| ff_1v6_85c_low | 0 | 14 | 49.803 | -0.39 | 1.5 | 3 | 4 |  |
+| ff_1v6_85c_high | 3 | 11 | 50.057 | 0.11 | 8.3 | 4-6 | 4 |  |
+| ss_1v6_m40c_low | 0 | 22 | 49.925 | -0.15 | 1.3 | 4-6 | 4 |  |
+| ss_1v6_85c_low | 0 | 16 | 50.081 | 0.16 | 1.43 | 3 | 3 |  |
+| ff_2v0_m40c_high | 3 | 18 | 49.864 | -0.27 | 8.5 | 5 | 5 |  |
+| tt_1v6_85c | 1 | 9 | 49.834 | -0.33 | 4.15 | 3-6 | 3 |  |
+| tt_2v0_m40c | 1 | 15 | 49.784 | -0.43 | 3.69 | 3-7 | 3 |  |
+
+At T1 = 0 to 2 the oscillation died or stayed under 300 mVpp at every crossing. The upper edge was THD on IOUT_I
+(1.56 % at T1 = 4 at ff, 1.6 V, 85 C with low passives; 1.10 % at ss, 1.6 V, 85 C with low passives). The
+tables above come from the later run, on the finished design with both conveyors drawn, of the crossing where
+the window was narrowest (ff, 1.6 V, 85 C with low passives); the other six were not run again.
+

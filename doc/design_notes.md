@@ -129,6 +129,17 @@ to 26 to 227 nA.
 **The buffer's output impedance was 3.4 kOhm at 200 kHz.** Wider output devices and smaller Miller capacitors
 (3.0 to 1.7 pF) brought it to 1.6 kOhm; at ff, 85 C and 1.6 V it is still 2.9 kOhm.
 
+**HOLD ended long before the supply had settled when EN was tied to VDD.** With VDD ramping from 0 in 1 ms, the
+timing capacitor charged as soon as the bias woke, and the detector tripped at VDD = 0.72 V, 0.4 ms into the
+ramp at tt. The QFG gates, coupled 0.85 to VDD, kept 0.15 of the rest of the step: 187 uW at tt against 139 uW
+after an EN edge, and 31.8 kHz with 24 and 45 % THD at ss_cold. The sequencer now senses the rise: a 6.3 pF MIM
+from VDD drives C dVDD/dt into a weak-inversion diode, and a copy 60 times wider holds the timing capacitor empty
+while VDD rises faster than about 100 V/s. HOLD falls 0.56 to 0.91 ms after a 1 ms ramp ends (the diode's current
+decays as n Vt C / t), the hold time after an EN edge moves by under 1 us, and there is no static current. Ramps
+of up to 15 ms hold at every corner; a 30 ms ramp at ss_cold escapes and leaves the QFG gates 12 mV off their
+bias (+10 % power, every row still met). A QFG reset that follows the supply would cover any ramp; it is not
+built. Schematic, `signoff sim signoff/shuquad.toml poweron` and a sequencer deck, 2026-12-25.
+
 ## Macro
 
 **HOLD switch PMOS had no model.** The first `osc` run stopped with "could not find a valid modelname". The
@@ -152,6 +163,12 @@ R3's unit went from L = 5.90 to 5.56 um, which brings the default code to 50.0 k
 from the conveyors' copy mismatch, and the sample at 1.9 % settled at 283 mVpp, so `osc` withheld its start-up.
 The limiter's tail went from 6 to 7 units, which raises its saturation current from 64 to 76 nA and every
 amplitude by about 19 %; that sample now gives 366 mVpp.
+
+**One mismatch sample misses THD on IOUT_I (open).** With THD held at the eight tt samples, sample 8 reads
+1.27 % on IOUT_I against 0.69 to 0.93 % for the others (extracted conveyors). Its excess harmonic is the second
+(1.1 %), and IOUT_I carries an 11 mV offset, so the top of its 580 mVpp swing meets the Z copies' headroom at
+1.8 V. Lowering the default excess on R2's branch 01 by half a percent brought the swing to 536 mVpp but THD only
+to 1.18 %, so that change was not kept; the cause (copy headroom, or the offset behind it) is still to be mended.
 
 **THD at ff_cold rose to 0.98 % with the larger amplitude.** Its second harmonic (0.8 %) dominated: at ff_cold
 the output current peaks near 2.9 uA against 2.6 uA of quiescent current in each copy, and the NMOS-driven copies
@@ -183,3 +200,23 @@ the first line's amplitude, so every line injects about the same current. In the
 nodes A and B are then raised by the tank near f0: its impedance at 60 kHz is about 5.6 times that at 20 kHz,
 which is why the worst spur sits at 60 kHz. The `psr` bench now holds the largest of gm(k 20 kHz) / k over the
 lines from 20 to 180 kHz, which keeps the meaning of its 0.3 uS limit.
+
+## Crossings
+
+The crossings run (`make crossings`, described in `doc/crossings.md`) found these, none of which a sign-off
+corner shows.
+
+**The conveyor's phase margin is 43 degrees at ff, 2.0 V, -40 C with high passives** (block deck, schematic),
+with 3.8 dB of peaking; the sign-off corners pair ff only with low passives. In the macro the second conveyor's
+margin is lowest at ss_cold (51.6 degrees extracted). Not mended yet; listed in `signoff/pending`.
+
+**The mid-rail buffer loses 18 dB of loop gain at ff, 1.6 V, 85 C** (28.6 against 46 dB at tt), so VCM sits
+8.3 mV high and ripples 28 mVpp under the macro's 12 uA. Its phase margin stays above 52 degrees.
+
+**The follower error at the top of node A's swing reaches -11.9 mV at ss, 1.6 V, -40 C** with Y at VCM + 0.34 V,
+against under 0.11 mV elsewhere: the top of the swing is at the conveyor's headroom there.
+
+**The macro can settle with a negative small-signal excess.** At ff, 1.6 V, 85 C with high passives, T2 = 11,
+T1 = 000 (excess -4.3 % by the margin bench) the kick grows into a 236 mVpp oscillation, while T1 = 001 and 010
+decay. The cause is not analysed yet. Such a part fails the amplitude row, so a trim that picks the smallest T1
+meeting amplitude never chooses it.
