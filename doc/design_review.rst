@@ -207,6 +207,8 @@ A run made outside CI says so, with its result and date.
        share of each R2 branch of its own (0.875, 0.855, 0.855, 0.84), so the default T1 sits near 3 % of excess on
        every branch. Left: R2 alone carries the coarse trim, so the I/Q ratio (0.8 to 1.25) and node A's swing
        follow T2; the fix is a coarse step that scales R2 and R3 together. Listed in ``signoff/pending``.
-     - ``make crossings`` (outside CI), recorded in the project's crossings document: three codes at ss, 1.6 V,
-       -40 C with low passives and at ff, 1.6 V, 85 C with high passives; one code at ff, 1.6 V, 85 C and ss, 1.6 V,
-       85 C with low passives and at ff, 2.0 V, -40 C with high passives.
+     - ``make crossings`` (outside CI), recorded in the project's crossings document. First run (schematic,
+       the design changing under it): three codes at ss, 1.6 V, -40 C with low passives and at ff, 1.6 V, 85 C
+       with high passives, one at ss, 1.6 V, 85 C with low passives and at ff, 2.0 V, -40 C with high passives.
+       Rerun on the finished design, conveyors extracted, at ff, 1.6 V, 85 C with low passives: no code (292 mVpp
+       at T1 = 011, THD 1.53 % at T1 = 100). Open.

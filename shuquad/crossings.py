@@ -341,7 +341,7 @@ def run(args):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     meta = {"date": started, "command": "make crossings" if not args.corner else f"python3 -m shuquad.crossings run --corner {args.corner}",
             "commit": git_state(), "netlist": "extracted where drawn" if args.drawn else "schematic",
-            "wall_min": f"{(time.time() - start) / 60:.1f}", "cpu_min": f"{(usage.ru_utime + usage.ru_stime) / 60:.1f}",
+            "jobs": args.jobs, "wall_min": f"{(time.time() - start) / 60:.1f}", "cpu_min": f"{(usage.ru_utime + usage.ru_stime) / 60:.1f}",
             "runs": len(runner.runs), "failed_runs": sum(not one.ok for one in runner.runs)}
     write_records(runner, results, meta)
     print_table(results, runner)
@@ -386,10 +386,11 @@ def tables(out=OUT):
     figures_rows, rows, windows = read_csv(out / "figures.csv"), read_csv(out / "rows.csv"), read_csv(out / "windows.csv")
     names = [one["crossing"] for one in windows]
     netlist = ("Every figure is from the schematic, with estimated wire loads." if meta["netlist"] == "schematic"
-               else "Drawn blocks ran extracted, the others as schematics with estimated wire loads.")
+               else "The macro benches ran with the drawn blocks extracted; the block decks and the other blocks ran as "
+                    "schematics with estimated wire loads.")
     lines = [f"Run of {meta['date']}, `{meta['command']}` on commit {meta['commit']}: {meta['runs']} runs, "
-             f"{meta['failed_runs']} of them failed, {meta['wall_min']} min wall and {meta['cpu_min']} min CPU on two "
-             f"cores. {netlist}", ""]
+             f"{meta['failed_runs']} of them failed, {meta['wall_min']} min wall and {meta['cpu_min']} min CPU, "
+             f"{meta.get('jobs', CORES)} runs at a time. {netlist}", ""]
 
     # summary
     lines += ["### T1 window at the trimmed code", "",

@@ -25,7 +25,7 @@ degrees.
 
 Both conveyors are simulated on the extracted netlist of the drawn layout (capacitance only); the bias,
 mid-rail buffer, sequencer, trim arrays and limiter are schematics with estimated wire loads. The figures come
-from the CI run of 2026-12-25 on commit c2307c5 (`.ci/run` on a clean clone): corners tt (1.8 V, 27 C), ss_hot
+from the CI run of 2026-12-25 on commit c2307c5 (`.ci/run` on a clean clone, exit 0): corners tt (1.8 V, 27 C), ss_hot
 (1.6 V, 85 C), ss_cold (1.6 V, -40 C) and ff_cold (2.0 V, -40 C), with the kit's high passives at ss and low at
 ff, and eight mismatch samples at tt where a row asks for them. The default code is T2 = 01, T3 = 01100,
 T1 = 101. Rows marked "own" are the project's, beside the specification's.
@@ -51,7 +51,7 @@ T1 = 101. Rows marked "own" are the project's, beside the specification's.
 | VDD-to-ZP3 transadmittance over the square's lines, 8 samples (own) | at most 0.3 uS | 0.090 uS (sample 4) | 0.011 to 0.090 uS | psr |
 | follower bandwidth, conveyor 1 in place | at least 5 MHz | 6.59 MHz (ss_hot) | 6.59 to 9.79 MHz | ccii |
 | follower bandwidth, conveyor 2 in place | at least 5 MHz | 15.1 MHz (ss_hot) | 15.1 to 20.6 MHz | ccii |
-| follower bandwidth, one drawn conveyor, heavier load | at least 5 MHz | 10.4 MHz (ss_hot) | 10.4 to 14.8 MHz | bw (ccii configuration) |
+| follower bandwidth, one drawn conveyor, heavier load | at least 5 MHz | 10.5 MHz (ss_hot) | 10.5 to 15.1 MHz | bw (ccii configuration) |
 | phase margin, conveyor 1 / 2 | at least 45 deg | 69.4 / 51.6 deg (ss_cold) | | loop |
 | phase margin, mid-rail buffer | at least 45 deg | 79.1 deg (ff_cold) | 79.1 to 83.9 deg | loop |
 | phase margin, limiter's followers (own) | at least 45 deg | 58.8 deg (ss_cold) | 58.8 to 60.7 deg | loop |
