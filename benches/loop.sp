@@ -27,8 +27,9 @@ meas ac ugf1 when l1_db=0 fall=1
 meas ac ugf2 when l2_db=0 fall=1
 meas ac ph1 find l1_deg at=ugf1
 meas ac ph2 find l2_deg at=ugf2
-let pm1_deg = 180 + ph1
-let pm2_deg = 180 + ph2
+* cph unwraps from the sweep's first point, so bring each margin into -180..180
+let pm1_deg = 180 + ph1 - 360*floor((360 + ph1)/360)
+let pm2_deg = 180 + ph2 - 360*floor((360 + ph2)/360)
 print pm1_deg pm2_deg
 
 * the buffer follows its divider tap in unity feedback too
@@ -41,7 +42,7 @@ let lv_db = db(lv)
 let lv_deg = 180 / pi * cph(lv)
 meas ac ugfv when lv_db=0 fall=1
 meas ac phv find lv_deg at=ugfv
-let pm_vcm_deg = 180 + phv
+let pm_vcm_deg = 180 + phv - 360*floor((360 + phv)/360)
 print pm_vcm_deg
 
 * Each limiter follower closes its loop through two nodes, x (source) and d (drain, the feedback gates).
@@ -66,8 +67,8 @@ meas ac ugfa when ta_db=0 fall=1
 meas ac ugfb when tb_db=0 fall=1
 meas ac pha find ta_deg at=ugfa
 meas ac phb find tb_deg at=ugfb
-let pm_lim_a = 180 + pha
-let pm_lim_b = 180 + phb
+let pm_lim_a = 180 + pha - 360*floor((360 + pha)/360)
+let pm_lim_b = 180 + phb - 360*floor((360 + phb)/360)
 let pm_lim_deg = (pm_lim_a + pm_lim_b - abs(pm_lim_a - pm_lim_b)) / 2
 print pm_lim_deg
 .endc

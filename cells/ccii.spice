@@ -57,8 +57,8 @@ XMNH hm HOLD vbq VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.12
 XMPH hm HOLDB vbq vbq sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * miller compensation
-XRC X xc VSS sky130_fd_pr__res_high_po W=0.69 L=220 $ about 104 kOhm, left half plane zero under the second pole of the nmos-driven output
-XCC ota xc sky130_fd_pr__cap_mim_m3_1 W=17 L=17 $ 0.58 pF, small so its current barely shows in alpha phase
+XRC X xc VSS sky130_fd_pr__res_high_po W=0.69 L=200 $ about 95 kOhm, left half plane zero under the second pole of the nmos-driven output
+XCC ota xc sky130_fd_pr__cap_mim_m3_1 W=15 L=15 $ 0.46 pF, small so its current barely shows in alpha phase
 
 * main output at X
 XMPO po qfg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15.8 L=2.26 ad=4.582 as=4.582 pd=32.18 ps=32.18 $ output unit, W/L 7 so Vdsat stays under its 0.2 V; lvt keeps qfg high enough for the hold pmos at ss cold

@@ -114,21 +114,19 @@ XMC10N s10b s10 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 XMC11P s11b s11 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC11N s11b s11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* R_L branch 00, 12 pieces
-XR00a1 xa r00a_1 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.56114-ls)/12-lh} $ R_L plus the followers' 6.5 kOhm scales as R2's branches
-XR00a2 r00a_1 r00a_2 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.56114-ls)/12-lh}
-XR00a3 r00a_2 r00a_3 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.56114-ls)/12-lh}
-XR00a4 r00a_3 r00a_4 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.56114-ls)/12-lh}
-XR00a5 r00a_4 r00a_5 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.56114-ls)/12-lh}
-XR00a6 r00a_5 y00a VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.56114-ls)/12-lh}
+* R_L branch 00, 10 pieces
+XR00a1 xa r00a_1 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.25-ls)/10-lh} $ R_L plus the followers' 6.5 kOhm scales as R2's branches
+XR00a2 r00a_1 r00a_2 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.25-ls)/10-lh}
+XR00a3 r00a_2 r00a_3 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.25-ls)/10-lh}
+XR00a4 r00a_3 r00a_4 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.25-ls)/10-lh}
+XR00a5 r00a_4 y00a VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.25-ls)/10-lh}
 XMW00P y00a s00b y00b y00b sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select in the middle, R_L's ends stay symmetric
 XMW00N y00a s00 y00b VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries it, the X nodes sit below mid-rail
-XR00b1 y00b r00b_1 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.56114-ls)/12-lh}
-XR00b2 r00b_1 r00b_2 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.56114-ls)/12-lh}
-XR00b3 r00b_2 r00b_3 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.56114-ls)/12-lh}
-XR00b4 r00b_3 r00b_4 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.56114-ls)/12-lh}
-XR00b5 r00b_4 r00b_5 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.56114-ls)/12-lh}
-XR00b6 r00b_5 xb VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.56114-ls)/12-lh}
+XR00b1 y00b r00b_1 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.25-ls)/10-lh}
+XR00b2 r00b_1 r00b_2 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.25-ls)/10-lh}
+XR00b3 r00b_2 r00b_3 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.25-ls)/10-lh}
+XR00b4 r00b_3 r00b_4 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.25-ls)/10-lh}
+XR00b5 r00b_4 xb VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*1.25-ls)/10-lh}
 
 * R_L branch 01, 8 pieces
 XR01a1 xa r01a_1 VSS sky130_fd_pr__res_high_po W=0.69 L={ll}
@@ -142,23 +140,27 @@ XR01b2 r01b_1 r01b_2 VSS sky130_fd_pr__res_high_po W=0.69 L={ll}
 XR01b3 r01b_2 r01b_3 VSS sky130_fd_pr__res_high_po W=0.69 L={ll}
 XR01b4 r01b_3 xb VSS sky130_fd_pr__res_high_po W=0.69 L={ll}
 
-* R_L branch 10, 6 pieces
-XR10a1 xa r10a_1 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.729811-ls)/6-lh}
-XR10a2 r10a_1 r10a_2 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.729811-ls)/6-lh}
-XR10a3 r10a_2 y10a VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.729811-ls)/6-lh}
+* R_L branch 10, 8 pieces
+XR10a1 xa r10a_1 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.854167-ls)/8-lh}
+XR10a2 r10a_1 r10a_2 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.854167-ls)/8-lh}
+XR10a3 r10a_2 r10a_3 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.854167-ls)/8-lh}
+XR10a4 r10a_3 y10a VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.854167-ls)/8-lh}
 XMW10P y10a s10b y10b y10b sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMW10N y10a s10 y10b VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR10b1 y10b r10b_1 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.729811-ls)/6-lh}
-XR10b2 r10b_1 r10b_2 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.729811-ls)/6-lh}
-XR10b3 r10b_2 xb VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.729811-ls)/6-lh}
+XR10b1 y10b r10b_1 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.854167-ls)/8-lh}
+XR10b2 r10b_1 r10b_2 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.854167-ls)/8-lh}
+XR10b3 r10b_2 r10b_3 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.854167-ls)/8-lh}
+XR10b4 r10b_3 xb VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.854167-ls)/8-lh}
 
-* R_L branch 11, 4 pieces
-XR11a1 xa r11a_1 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.542753-ls)/4-lh}
-XR11a2 r11a_1 y11a VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.542753-ls)/4-lh}
+* R_L branch 11, 6 pieces
+XR11a1 xa r11a_1 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.729167-ls)/6-lh}
+XR11a2 r11a_1 r11a_2 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.729167-ls)/6-lh}
+XR11a3 r11a_2 y11a VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.729167-ls)/6-lh}
 XMW11P y11a s11b y11b y11b sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMW11N y11a s11 y11b VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR11b1 y11b r11b_1 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.542753-ls)/4-lh}
-XR11b2 r11b_1 xb VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.542753-ls)/4-lh}
+XR11b1 y11b r11b_1 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.729167-ls)/6-lh}
+XR11b2 r11b_1 r11b_2 VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.729167-ls)/6-lh}
+XR11b3 r11b_2 xb VSS sky130_fd_pr__res_high_po W=0.69 L={((8*(ll+lh)+ls)*0.729167-ls)/6-lh}
 
 * wire loads
 CwA A VSS 10f $ wire est.

@@ -39,7 +39,7 @@ XMC10N s10b s10 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 XMC11P s11b s11 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC11N s11b s11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* branch 00, 0.875 x 75 units
+* branch 00, 0.873 x 60 units
 XR00_1 A n00__1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu} $ Ru, same unit as R2
 XR00_2 n00__1 n00__2 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR00_3 n00__2 n00__3 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
@@ -91,39 +91,26 @@ XR00_48 n00__47 n00__48 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR00_49 n00__48 n00__49 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR00_50 n00__49 n00__50 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR00_51 n00__50 n00__51 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_52 n00__51 n00__52 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_53 n00__52 n00__53 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_54 n00__53 n00__54 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_55 n00__54 n00__55 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_56 n00__55 n00__56 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_57 n00__56 n00__57 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_58 n00__57 n00__58 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_59 n00__58 n00__59 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_60 n00__59 n00__60 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_61 n00__60 n00__61 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_62 n00__61 n00__62 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_63 n00__62 n00__63 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_64 n00__63 n00__64 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_65 n00__64 p00 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_F p00 d00_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.625*lu-0.375*lh} $ remainder as one piece
-* branch 00 margin bit 0, 0.735 units
-XR00_M0 d00_1 m00_0 VSS sky130_fd_pr__res_high_po W=0.69 L={0.735*lu-0.265*lh} $ 0.0098 N per LSB so delta per code holds on every T2
+XR00_52 n00__51 p00 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR00_F p00 d00_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.38*lu-0.62*lh} $ remainder as one piece
+* branch 00 margin bit 0, 0.42 units
+XR00_M0 d00_1 m00_0 VSS sky130_fd_pr__res_high_po W=0.69 L={0.42*lu-0.58*lh} $ 0.007 N per LSB so delta per code holds on every T2
 XMM000P m00_0 t10b_00 d00_2 d00_2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the switch at ss -40 C 1.6 V, own well on its source
 XMM000N m00_0 T1_0 d00_2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps below mid-rail
 XMB000P d00_1 T1_0 d00_2 d00_2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bypass, same size as the series switch
 XMB000N d00_1 t10b_00 d00_2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI000P t10b_00 T1_0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI000N t10b_00 T1_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* branch 00 margin bit 1, 1.47 units
-XR00_M1 d00_2 m00_1 VSS sky130_fd_pr__res_high_po W=0.69 L={1.47*lu+0.47*lh}
+* branch 00 margin bit 1, 0.84 units
+XR00_M1 d00_2 m00_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.84*lu-0.16*lh}
 XMM001P m00_1 t11b_00 d00_3 d00_3 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMM001N m00_1 T1_1 d00_3 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB001P d00_2 T1_1 d00_3 d00_3 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB001N d00_2 t11b_00 d00_3 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI001P t11b_00 T1_1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI001N t11b_00 T1_1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* branch 00 margin bit 2, 2.94 units
-XR00_M2 d00_3 m00_2 VSS sky130_fd_pr__res_high_po W=0.69 L={2.94*lu+1.94*lh}
+* branch 00 margin bit 2, 1.68 units
+XR00_M2 d00_3 m00_2 VSS sky130_fd_pr__res_high_po W=0.69 L={1.68*lu+0.68*lh}
 XMM002P m00_2 t12b_00 d00_4 d00_4 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMM002N m00_2 T1_2 d00_4 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB002P d00_3 T1_2 d00_4 d00_4 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -134,7 +121,7 @@ XMI002N t12b_00 T1_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 XMS00P d00_4 s00b B B sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS00N d00_4 s00 B VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* branch 01, 0.855 x 48 units
+* branch 01, 0.86 x 48 units
 XR01_1 A n01__1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR01_2 n01__1 n01__2 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR01_3 n01__2 n01__3 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
@@ -174,26 +161,27 @@ XR01_36 n01__35 n01__36 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR01_37 n01__36 n01__37 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR01_38 n01__37 n01__38 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR01_39 n01__38 n01__39 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR01_40 n01__39 p01 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR01_F p01 d01_1 VSS sky130_fd_pr__res_high_po W=0.69 L={1.04*lu+0.04*lh}
-* branch 01 margin bit 0, 0.4704 units
-XR01_M0 d01_1 m01_0 VSS sky130_fd_pr__res_high_po W=0.69 L={0.4704*lu-0.5296*lh}
+XR01_40 n01__39 n01__40 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR01_41 n01__40 p01 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR01_F p01 d01_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.28*lu-0.72*lh}
+* branch 01 margin bit 0, 0.336 units
+XR01_M0 d01_1 m01_0 VSS sky130_fd_pr__res_high_po W=0.69 L={0.336*lu-0.664*lh}
 XMM010P m01_0 t10b_01 d01_2 d01_2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMM010N m01_0 T1_0 d01_2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB010P d01_1 T1_0 d01_2 d01_2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB010N d01_1 t10b_01 d01_2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI010P t10b_01 T1_0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI010N t10b_01 T1_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* branch 01 margin bit 1, 0.9408 units
-XR01_M1 d01_2 m01_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.9408*lu-0.0592*lh}
+* branch 01 margin bit 1, 0.672 units
+XR01_M1 d01_2 m01_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.672*lu-0.328*lh}
 XMM011P m01_1 t11b_01 d01_3 d01_3 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMM011N m01_1 T1_1 d01_3 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB011P d01_2 T1_1 d01_3 d01_3 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB011N d01_2 t11b_01 d01_3 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI011P t11b_01 T1_1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI011N t11b_01 T1_1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* branch 01 margin bit 2, 1.8816 units
-XR01_M2 d01_3 m01_2 VSS sky130_fd_pr__res_high_po W=0.69 L={1.8816*lu+0.8816*lh}
+* branch 01 margin bit 2, 1.344 units
+XR01_M2 d01_3 m01_2 VSS sky130_fd_pr__res_high_po W=0.69 L={1.344*lu+0.344*lh}
 XMM012P m01_2 t12b_01 d01_4 d01_4 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMM012N m01_2 T1_2 d01_4 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB012P d01_3 T1_2 d01_4 d01_4 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -204,7 +192,7 @@ XMI012N t12b_01 T1_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 XMS01P d01_4 s01b B B sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS01N d01_4 s01 B VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* branch 10, 0.855 x 35 units
+* branch 10, 0.853 x 41 units
 XR10_1 A n10__1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR10_2 n10__1 n10__2 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR10_3 n10__2 n10__3 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
@@ -233,26 +221,31 @@ XR10_25 n10__24 n10__25 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR10_26 n10__25 n10__26 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR10_27 n10__26 n10__27 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR10_28 n10__27 n10__28 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR10_29 n10__28 p10 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR10_F p10 d10_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.925*lu-0.075*lh}
-* branch 10 margin bit 0, 0.343 units
-XR10_M0 d10_1 m10_0 VSS sky130_fd_pr__res_high_po W=0.69 L={0.343*lu-0.657*lh}
+XR10_29 n10__28 n10__29 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR10_30 n10__29 n10__30 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR10_31 n10__30 n10__31 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR10_32 n10__31 n10__32 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR10_33 n10__32 n10__33 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR10_34 n10__33 p10 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR10_F p10 d10_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.973*lu-0.027*lh}
+* branch 10 margin bit 0, 0.287 units
+XR10_M0 d10_1 m10_0 VSS sky130_fd_pr__res_high_po W=0.69 L={0.287*lu-0.713*lh}
 XMM100P m10_0 t10b_10 d10_2 d10_2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMM100N m10_0 T1_0 d10_2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB100P d10_1 T1_0 d10_2 d10_2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB100N d10_1 t10b_10 d10_2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI100P t10b_10 T1_0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI100N t10b_10 T1_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* branch 10 margin bit 1, 0.686 units
-XR10_M1 d10_2 m10_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.686*lu-0.314*lh}
+* branch 10 margin bit 1, 0.574 units
+XR10_M1 d10_2 m10_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.574*lu-0.426*lh}
 XMM101P m10_1 t11b_10 d10_3 d10_3 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMM101N m10_1 T1_1 d10_3 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB101P d10_2 T1_1 d10_3 d10_3 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB101N d10_2 t11b_10 d10_3 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI101P t11b_10 T1_1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI101N t11b_10 T1_1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* branch 10 margin bit 2, 1.372 units
-XR10_M2 d10_3 m10_2 VSS sky130_fd_pr__res_high_po W=0.69 L={1.372*lu+0.372*lh}
+* branch 10 margin bit 2, 1.148 units
+XR10_M2 d10_3 m10_2 VSS sky130_fd_pr__res_high_po W=0.69 L={1.148*lu+0.148*lh}
 XMM102P m10_2 t12b_10 d10_4 d10_4 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMM102N m10_2 T1_2 d10_4 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB102P d10_3 T1_2 d10_4 d10_4 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -263,7 +256,7 @@ XMI102N t12b_10 T1_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 XMS10P d10_4 s10b B B sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS10N d10_4 s10 B VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* branch 11, 0.84 x 26 units
+* branch 11, 0.847 x 35 units
 XR11_1 A n11__1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR11_2 n11__1 n11__2 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR11_3 n11__2 n11__3 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
@@ -284,26 +277,34 @@ XR11_17 n11__16 n11__17 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR11_18 n11__17 n11__18 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR11_19 n11__18 n11__19 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR11_20 n11__19 n11__20 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR11_21 n11__20 p11 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR11_F p11 d11_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.84*lu-0.16*lh}
-* branch 11 margin bit 0, 0.2548 units
-XR11_M0 d11_1 m11_0 VSS sky130_fd_pr__res_high_po W=0.69 L={0.2548*lu-0.7452*lh}
+XR11_21 n11__20 n11__21 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_22 n11__21 n11__22 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_23 n11__22 n11__23 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_24 n11__23 n11__24 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_25 n11__24 n11__25 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_26 n11__25 n11__26 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_27 n11__26 n11__27 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_28 n11__27 n11__28 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_29 n11__28 p11 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_F p11 d11_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.645*lu-0.355*lh}
+* branch 11 margin bit 0, 0.245 units
+XR11_M0 d11_1 m11_0 VSS sky130_fd_pr__res_high_po W=0.69 L={0.245*lu-0.755*lh}
 XMM110P m11_0 t10b_11 d11_2 d11_2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMM110N m11_0 T1_0 d11_2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB110P d11_1 T1_0 d11_2 d11_2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB110N d11_1 t10b_11 d11_2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI110P t10b_11 T1_0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI110N t10b_11 T1_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* branch 11 margin bit 1, 0.5096 units
-XR11_M1 d11_2 m11_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.5096*lu-0.4904*lh}
+* branch 11 margin bit 1, 0.49 units
+XR11_M1 d11_2 m11_1 VSS sky130_fd_pr__res_high_po W=0.69 L={0.49*lu-0.51*lh}
 XMM111P m11_1 t11b_11 d11_3 d11_3 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMM111N m11_1 T1_1 d11_3 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB111P d11_2 T1_1 d11_3 d11_3 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB111N d11_2 t11b_11 d11_3 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI111P t11b_11 T1_1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI111N t11b_11 T1_1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* branch 11 margin bit 2, 1.0192 units
-XR11_M2 d11_3 m11_2 VSS sky130_fd_pr__res_high_po W=0.69 L={1.0192*lu+0.0192*lh}
+* branch 11 margin bit 2, 0.98 units
+XR11_M2 d11_3 m11_2 VSS sky130_fd_pr__res_high_po W=0.69 L={0.98*lu-0.02*lh}
 XMM112P m11_2 t12b_11 d11_4 d11_4 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMM112N m11_2 T1_2 d11_4 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB112P d11_3 T1_2 d11_4 d11_4 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -39,7 +39,7 @@ XMC10N s10b s10 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 XMC11P s11b s11 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC11N s11b s11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* branch 00, 75 units
+* branch 00, 60 units
 XR00_1 A n00__1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu} $ Ru, same unit as R3
 XR00_2 n00__1 n00__2 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR00_3 n00__2 n00__3 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
@@ -99,22 +99,7 @@ XR00_56 n00__55 n00__56 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR00_57 n00__56 n00__57 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR00_58 n00__57 n00__58 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR00_59 n00__58 n00__59 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_60 n00__59 n00__60 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_61 n00__60 n00__61 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_62 n00__61 n00__62 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_63 n00__62 n00__63 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_64 n00__63 n00__64 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_65 n00__64 n00__65 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_66 n00__65 n00__66 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_67 n00__66 n00__67 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_68 n00__67 n00__68 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_69 n00__68 n00__69 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_70 n00__69 n00__70 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_71 n00__70 n00__71 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_72 n00__71 n00__72 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_73 n00__72 n00__73 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_74 n00__73 n00__74 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR00_75 n00__74 d00_1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR00_60 n00__59 d00_1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XMD001P d00_1 VSS d00_2 d00_2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ always on, stands for an R1 margin switch so Ron cancels in delta
 XMD001N d00_1 VDD d00_2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD002P d00_2 VSS d00_3 d00_3 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -182,7 +167,7 @@ XMD013N d01_3 VDD d01_4 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.
 XMS01P d01_4 s01b B B sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS01N d01_4 s01 B VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* branch 10, 35 units
+* branch 10, 41 units
 XR10_1 A n10__1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR10_2 n10__1 n10__2 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR10_3 n10__2 n10__3 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
@@ -217,7 +202,13 @@ XR10_31 n10__30 n10__31 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR10_32 n10__31 n10__32 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR10_33 n10__32 n10__33 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR10_34 n10__33 n10__34 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR10_35 n10__34 d10_1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR10_35 n10__34 n10__35 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR10_36 n10__35 n10__36 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR10_37 n10__36 n10__37 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR10_38 n10__37 n10__38 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR10_39 n10__38 n10__39 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR10_40 n10__39 n10__40 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR10_41 n10__40 d10_1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XMD101P d10_1 VSS d10_2 d10_2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMD101N d10_1 VDD d10_2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD102P d10_2 VSS d10_3 d10_3 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -227,7 +218,7 @@ XMD103N d10_3 VDD d10_4 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.
 XMS10P d10_4 s10b B B sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS10N d10_4 s10 B VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* branch 11, 26 units
+* branch 11, 35 units
 XR11_1 A n11__1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR11_2 n11__1 n11__2 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR11_3 n11__2 n11__3 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
@@ -253,7 +244,16 @@ XR11_22 n11__21 n11__22 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR11_23 n11__22 n11__23 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR11_24 n11__23 n11__24 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XR11_25 n11__24 n11__25 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
-XR11_26 n11__25 d11_1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_26 n11__25 n11__26 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_27 n11__26 n11__27 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_28 n11__27 n11__28 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_29 n11__28 n11__29 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_30 n11__29 n11__30 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_31 n11__30 n11__31 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_32 n11__31 n11__32 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_33 n11__32 n11__33 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_34 n11__33 n11__34 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+XR11_35 n11__34 d11_1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XMD111P d11_1 VSS d11_2 d11_2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMD111N d11_1 VDD d11_2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD112P d11_2 VSS d11_3 d11_3 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58

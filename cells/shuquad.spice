@@ -13,7 +13,7 @@ XC2 VDD VSS IB2 HOLD HOLDB B X2 VCM VCM IOUT_Q A ccii
 
 * grounded resistors, all to VCM
 XR2 X1 VCM T2_1 T2_0 VDD VSS r2_array
-XR3 X2 VCM T3_4 T3_3 T3_2 T3_1 T3_0 VDD VSS r3_array
+XR3 X2 VCM T3_4 T3_3 T3_2 T3_1 T3_0 T2_1 T2_0 VDD VSS r3_array
 XR1 A VCM T2_1 T2_0 T1_2 T1_1 T1_0 VDD VSS r1_array
 XLIM VDD VSS IBL A VCM T2_1 T2_0 lim
 

@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
 failing case worked by hand; the plan was fixed before any circuit was drawn. A second reading of the plan
 against the specification added cases C1 to C3. Faults that the first simulations of the macro found in the
 plan, D1 and D2, were reviewed the same way. A review of the first landed macro, its runs repeated on a clean
-clone and at the crossings, added cases E1 to E7. The last column names the test or run that covers each row.
+clone and at the crossings, added cases E1 to E7. The coarse step that scales R2 and R3 together (the fix of E1)
+changes the architecture, so it was reviewed the same way before it was built, which added F1 to F3. The last
+column names the test or run that covers each row.
 A run made outside CI says so, with its result and date.
 
 .. list-table::
@@ -212,3 +214,32 @@ A run made outside CI says so, with its result and date.
        with high passives, one at ss, 1.6 V, 85 C with low passives and at ff, 2.0 V, -40 C with high passives.
        Rerun on the finished design, conveyors extracted, at ff, 1.6 V, 85 C with low passives: no code (292 mVpp
        at T1 = 011, THD 1.53 % at T1 = 100). Open.
+   * - F1
+     - The first cut of the coarse step put three changeover segments (series and bypass switch, W = 80 um PMOS)
+       above R3's fine segments. Each conducting switch adds about 250 fF of gate capacitance at a fraction of
+       X2's swing, and the quadrature current it draws at X2 reaches node A as a loss: 0.96 to 1.21 % of excess
+       at the default code (0.19 % before), up to 2.3 % on the T3 code at T2 = 00, more than R1's per-branch
+       shares can hold. At ss_hot the default excess would fall from 2.4 to about 1.5 %.
+     - serious
+     - The coarse part is a tapped string from X2 with one switch a tap onto the top of the fine segments, one-hot
+       on T2, so six switches conduct at every code and the tap switch sits low in the swing. R1's shares and the
+       default T1 were set again with the margin bench on the finished array.
+     - ``margin`` bench outside CI, 2026-12-25, schematic: excess at the default code 2.62 % at tt (2.88 % before
+       the change); at the trimmed code of each sign-off corner and crossing 2.57 to 3.45 %. ``osc`` rows at every
+       corner and at eight samples (CI).
+   * - F2
+     - Away from T2 = 01 the fine array no longer meets the specification's sentence on R3: at T2 = 00 its reach is
+       +11.7 / -12.8 %, and its step at T3 = 0 is 1.65 % at T2 = 10 and 2.06 % at T2 = 11. The locked R3 rows
+       measure T2 = 01 only.
+     - minor
+     - The production trim keeps to codes where R3 is at least 36 Ru (T2 = 10 with T3 >= 7, T2 = 11 with T3 >= 13),
+       which still covers 0.70 to 1.34 times the default frequency, and the model prints reach and step on each
+       T2. Both come with the production trim, which is listed in ``signoff/pending``.
+     - The ``r3_array`` block deck prints R3 at T3 = 01100 on each T2 against T2 = 01 (1.248, 0.855, 0.731 at
+       ss, 1.6 V, -40 C with low passives, schematic). The trim's restriction is open with the trim.
+   * - F3
+     - With T2 pins on R3, the model bench's R3 deck and the block deck instantiated R3 with the old pin count,
+       so ngspice would stop and the R3 rows fail at every corner.
+     - minor
+     - Both decks tie T2 = 01.
+     - ``model`` rows r3_down, r3_up, r3_step at every corner (CI); ``tests/test_arrays.py``.

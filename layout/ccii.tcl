@@ -41,9 +41,9 @@ set coupling_w 19
 set coupling_l 19
 set supply_cap_w 41
 set supply_cap_l 41
-set miller_w 17
-set miller_l 17
-set miller_res_l 220
+set miller_w 15
+set miller_l 15
+set miller_res_l 200
 set miller_res_pieces 8
 set lag_res_l 170
 set lag_res_pieces 8

@@ -22,10 +22,10 @@ XDUT a b t21 t20 vdd 0 r2_array
 * scalars made before the first analysis live in the constant plot and survive every op
 let rr = vector(4)
 let target = vector(4)
-let target[0] = 1.5625
+let target[0] = 1.25
 let target[1] = 1
-let target[2] = 0.7305
-let target[3] = 0.5407
+let target[2] = 0.8542
+let target[3] = 0.7292
 let level = 0
 let code = 0
 while code < 4

@@ -23,11 +23,19 @@ R2 t2s t2 1k
 R1 t1s t1 1k
 R0 t0s t0 1k
 
-XDUT a b t4 t3 t2 t1 t0 vdd 0 r3_array
+* coarse setting T2 = 01 through 1 kOhm
+V21 c1s 0 0
+V20 c0s 0 {vdd}
+R21 c1s c1 1k
+R20 c0s c0 1k
+
+XDUT a b t4 t3 t2 t1 t0 c1 c0 vdd 0 r3_array
 
 .control
 * scalars made before the first analysis live in the constant plot and survive every op
 let rr = vector(32)
+let rd = 0
+let ratio = 0
 let ru = 0
 let ronmax = 0
 let leakmax = 0
@@ -78,7 +86,7 @@ echo "r3_up_pct = $&r3_up_pct"
 echo "r3_step_pct = $&r3_step_pct"
 echo "r3_step_min_pct = $&r3_step_min_pct"
 
-* switch resistance over VCM +-0.35 V, all bypass gates (code 0) then all series gates (code 31)
+* switch resistance over VCM +-0.35 V, all bypass gates (code 0) then all series gates (code 31); six conduct
 let ru = (rr[31] - rr[0])/31
 let off = -0.35
 while off < 0.36
@@ -95,7 +103,7 @@ while off < 0.36
     alter V0 = $&bit
     op
     let r = (v(a) - v(b)) / (-i(VA))
-    let ron = (r - (36 + $c)*ru)/5
+    let ron = (r - (36 + $c)*ru)/6
     if ron > ronmax
       let ronmax = ron
     end
@@ -127,5 +135,27 @@ foreach c 0 12 31
 end
 let r3_leak_na = leakmax*1e9
 echo "r3_leak_na = $&r3_leak_na"
+
+* R3 at T3 = 01100 on each T2, against T2 = 01; R2's branches are 60, 48, 41 and 35 units
+let va = vmid + 0.1
+alter VA = $&va
+alter V4 = 0
+alter V3 = $&supply
+alter V2 = $&supply
+alter V1 = 0
+alter V0 = 0
+foreach c 1 0 2 3
+  let level = floor($c/2)*supply
+  alter V21 = $&level
+  let level = ($c - 2*floor($c/2))*supply
+  alter V20 = $&level
+  op
+  let r = (v(a) - v(b)) / (-i(VA))
+  if $c = 1
+    let rd = r
+  end
+  let ratio = r/rd
+  echo "r3_ratio_t2_$c = $&ratio"
+end
 .endc
 .end

@@ -55,7 +55,7 @@ L.append("")
 L += decoder()
 L.append("")
 
-BR = [("00", 6, 1.56114), ("01", 4, 1.0), ("10", 3, 0.729811), ("11", 2, 0.542753)]
+BR = [("00", 5, 1.25), ("01", 4, 1.0), ("10", 4, 0.854167), ("11", 3, 0.729167)]
 for code, count, ratio in BR:
     length = "{ll}" if code == "01" else f"{{((8*(ll+lh)+ls)*{ratio:g}-ls)/{2 * count}-lh}}"
     L.append(f"* R_L branch {code}, {2 * count} pieces")

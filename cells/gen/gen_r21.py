@@ -5,12 +5,13 @@ from common import chain, decoder, inv, res, tg, SEEN
 # Branch switches sit at the VCM end, where they add 1 to 3 % to R2 and R1 in equal measure. Wide gates there
 # put their junctions behind every off branch, which loaded X1 with about 2.6 pF at 50 kHz.
 SMALL = (8, 2)
-BRANCHES = [("00", 75), ("01", 48), ("10", 35), ("11", 26)]
-# R1 main part as a share of its branch, in whole units and one piece; margin pieces are 0.0098 N, twice and
+# R3 scales with R2 on T2 (cells/gen/gen_r3.py), so R2 = R3 at T3 = 01100 on every branch
+BRANCHES = [("00", 60), ("01", 48), ("10", 41), ("11", 35)]
+# R1 main part as a share of its branch, in whole units and one piece; margin pieces are 0.007 N, twice and
 # four times that. Conveyor 1's copies lead I_X by about omega Cc R2, so the long branch (00) leaves less excess
 # and the short one (11) more: R1 sits nearer R2 on the long branch, so the default T1 holds near 3 % on each.
-R1_SHARE = {"00": 0.875, "01": 0.855, "10": 0.855, "11": 0.84}
-R1_MAIN = {"00": (65, 0.625), "01": (40, 1.04), "10": (29, 0.925), "11": (21, 0.84)}
+R1_SHARE = {"00": 0.873, "01": 0.860, "10": 0.853, "11": 0.847}
+R1_MAIN = {"00": (52, 0.38), "01": (41, 0.28), "10": (34, 0.973), "11": (29, 0.645)}
 
 
 def piece(x):
@@ -60,7 +61,7 @@ def r1():
         L.append(res(f"{code}_F", f"p{code}", f"d{code}_1", piece(frac),
                      "remainder as one piece"))
         for j in (0, 1, 2):
-            x = round(0.0098 * n * 2 ** j, 4)
+            x = round(0.007 * n * 2 ** j, 4)
             top, bot = f"d{code}_{j + 1}", f"d{code}_{j + 2}"
             mid = f"m{code}_{j}"
             bit, bitb = f"T1_{j}", f"t1{j}b_{code}"
@@ -69,7 +70,7 @@ def r1():
                 L += chain(f"{code}_M{j}_", top, mid, int(round(x)), "{lu}")
             else:
                 L.append(res(f"{code}_M{j}", top, mid, piece(x),
-                             "0.0098 N per LSB so delta per code holds on every T2"))
+                             "0.007 N per LSB so delta per code holds on every T2"))
             L += tg(f"M{code}{j}", bot, mid, bit, bitb, widths=SMALL)
             L += tg(f"B{code}{j}", bot, top, bitb, bit, "bypass, same size as the series switch", widths=SMALL)
             L += inv(f"I{code}{j}", bit, bitb)

@@ -13,7 +13,7 @@ degrees.
 ```
             HOLD: A -> VCM                                 HOLD: B -> VKICK
                   |                                              |
-  +---> [node A] --+--> Y  CCII 1  X --R2(T2)-- VCM   [node B] --+--> Y  CCII 2  X --R3(T3)-- VCM
+  +---> [node A] --+--> Y  CCII 1  X --R2(T2)-- VCM   [node B] --+--> Y  CCII 2  X --R3(T2,T3)-- VCM
   |      C1  R1(T2,T1)  lim(T2)   ZP1 -> node A         C2                     ZN  -> node A
   |      |   |          |         ZP2 -> node B         |                      ZP3 -> IOUT_Q
   |     VCM VCM        VCM        ZP3 -> IOUT_I        VCM
@@ -110,7 +110,7 @@ Two runs are too long for CI and are made by hand, their results recorded:
 | IREF | input | 2 uA reference current into the pin |
 | EN | input | enable, CMOS level; low powers the macro down and holds the tank; may be tied to VDD for supply ramps up to 15 ms |
 | T3_4..T3_0 | input | frequency trim, R3 = 36 + code units, default 01100 |
-| T2_1, T2_0 | input | coarse range, switches R2, R1 and the limiter together, default 01 |
+| T2_1, T2_0 | input | coarse range, scales R2 and R3 together and switches R1 and the limiter with them, default 01 |
 | T1_2..T1_0 | input | start margin, raises R1 by about 1 % of R2 a step, default 101 |
 | IOUT_I, IOUT_Q | output | output currents, each into 160 kOhm to VCM |
 | VCM | output | mid-rail, 0.6 VDD, the return of the output loads |

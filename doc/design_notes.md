@@ -107,7 +107,29 @@ T2 = 01. R1 is now a share of each branch of its own: 0.875 of branch 00, 0.855 
 branch 11, which puts the default T1 near 2.6 to 3.4 % (in units of the nominal R2) on every branch at its
 trimmed code.
 
+**R2 alone carried the coarse trim, so node A's swing and the I/Q ratio followed T2.** With branches of 75, 48, 35
+and 26 Ru, a part trimmed at T2 = 00 swung node A 1.56 times as far for the same output current, and IOUT_Q /
+IOUT_I was sqrt(R2 / R3), 0.8 to 1.25 across the trim. At ff, 1.6 V, 85 C with low passives no T1 met amplitude and
+THD together (THD 1.53 % at 342 mVpp), while the same crossing at T2 = 01 gave 0.81 % at 484 mVpp. T2 now scales
+R2 and R3 together: R2's branches are 60, 48, 41 and 35 Ru, and R3 takes 48, 36, 29 or 23 Ru above its fine
+segments, so R2 = R3 at T3 = 01100 on every T2 and f still moves by 0.80, 1, 1.17 and 1.37 at an equal T3. R3's
+fine array and its reach at T2 = 01 are unchanged.
+
+**Coarse switches high in R3 took a percent of excess.** The first cut of the new R3 put three changeover segments
+(a series and a bypass switch each, W = 80 um PMOS) between the fixed units and the fine segments. Each conducting
+switch adds about 250 fF of gate capacitance, and a capacitance at a fraction x of X2's swing draws a quadrature
+current at X2 that conveyor 2 copies into node A as a loss of about C x^2 / C2 in units of 1/R2. The margin bench
+at tt read 1.97 % of excess against 2.88 % before. R3's coarse part is now a tapped string from X2 with one switch
+a tap onto the top of the fine segments (one-hot on T2), so six switches conduct at every code and the tap switch
+sits where little of the swing reaches it.
+
 **R1's step just over 1 %.** An exact 1 % LSB gave 1.004 % at ss_cold after switch resistance. The LSB is 0.98 %.
+
+**A T1 step of 1 % was too coarse for a three-code window.** With the excess held near 3 % at every trimmed code,
+the band of excess that gives at least 300 mVpp and at most 1 % THD is about 1.7 % wide at ff, 1.6 V, 85 C with
+low passives, which fits one or two steps of 0.98 %. R1's margin pieces are now 0.007 N (LSB 0.68 % of delta),
+pivoted so that T1 = 101 keeps its delta, and R1's shares are 0.873, 0.860, 0.853 and 0.847 of branches 00 to 11.
+The eight codes still span 4.8 % of excess, against 2.6 to 3.4 % at T1 = 101 over the corners' trimmed codes.
 
 ## Bias, mid-rail buffer and sequencer
 
@@ -206,15 +228,24 @@ lines from 20 to 180 kHz, which keeps the meaning of its 0.3 uS limit.
 The crossings run (`make crossings`, described in `doc/crossings.md`) found these, none of which a sign-off
 corner shows.
 
-**The conveyor's phase margin is 43 degrees at ff, 2.0 V, -40 C with high passives** (block deck, schematic),
-with 3.8 dB of peaking; the sign-off corners pair ff only with low passives. In the macro the second conveyor's
-margin is lowest at ss_cold (51.6 degrees extracted). Not mended yet; listed in `signoff/pending`.
+**The conveyor's phase margin was 43 degrees at ff, 2.0 V, -40 C with high passives** (block deck, schematic),
+with 3.8 dB of peaking; the sign-off corners pair ff only with low passives. The Miller zero's resistor was the
+lever: a sweep of its length (150 to 380 um) and the capacitor (13 to 21 um square) showed the margin falling as the
+zero moved down and the capacitor barely mattering. R_C went from 220 to 200 um (about 95 kOhm) and C_C from 17 to
+15 um square (0.46 pF): 47.4 degrees and 3.1 dB there, the in-place margins at the sign-off corners rose from 57.7
+to 60.5 degrees at their lowest, and bw1 at ss_hot fell from 7.20 to 6.84 MHz (schematic). Less Miller current also
+means less lead in alpha, which raised the excess at the default code by about 1 %, so R1's shares were lowered
+by 1 %.
 
 **The mid-rail buffer loses 18 dB of loop gain at ff, 1.6 V, 85 C** (28.6 against 46 dB at tt), so VCM sits
 8.3 mV high and ripples 28 mVpp under the macro's 12 uA. Its phase margin stays above 52 degrees.
 
 **The follower error at the top of node A's swing reaches -11.9 mV at ss, 1.6 V, -40 C** with Y at VCM + 0.34 V,
 against under 0.11 mV elsewhere: the top of the swing is at the conveyor's headroom there.
+
+**The limiter's loop margin printed -298.7 degrees at ff, 2.0 V, -40 C with high passives.** The `loop` bench took
+each margin as 180 degrees plus the unwrapped phase at crossover, and the unwrap starts from the sweep's first
+point, which there began a turn away. Every margin in the bench is now brought into -180 to 180 degrees: 61.3.
 
 **The macro can settle with a negative small-signal excess.** At ff, 1.6 V, 85 C with high passives, T2 = 11,
 T1 = 000 (excess -4.3 % by the margin bench) the kick grows into a 236 mVpp oscillation, while T1 = 001 and 010
