@@ -205,15 +205,14 @@ A run made outside CI says so, with its result and date.
        the amplitude rose 25 % and more per T1 step, and at T2 = 00 node A swings 1.56 times the output with IOUT_I
        the smaller of the two outputs.
      - serious
-     - In part: a stiffer limiter (G_L R2 from 9.2 to 13.8 %, a T1 step moves the amplitude about 15 %) and R1 a
-       share of each R2 branch of its own (0.875, 0.855, 0.855, 0.84), so the default T1 sits near 3 % of excess on
-       every branch. Left: R2 alone carries the coarse trim, so the I/Q ratio (0.8 to 1.25) and node A's swing
-       follow T2; the fix is a coarse step that scales R2 and R3 together. Listed in ``signoff/pending``.
-     - ``make crossings`` (outside CI), recorded in the project's crossings document. First run (schematic,
-       the design changing under it): three codes at ss, 1.6 V, -40 C with low passives and at ff, 1.6 V, 85 C
-       with high passives, one at ss, 1.6 V, 85 C with low passives and at ff, 2.0 V, -40 C with high passives.
-       Rerun on the finished design, conveyors extracted, at ff, 1.6 V, 85 C with low passives: no code (292 mVpp
-       at T1 = 011, THD 1.53 % at T1 = 100). Open.
+     - Three steps. A stiffer limiter (G_L R2 from 9.2 to 13.8 %); R1 a share of each R2 branch of its own; then a
+       coarse step that scales R2 and R3 together (R2 = R3 at T3 = 01100 on every T2, rows F1 to F3), with R1's
+       shares set again (0.873, 0.860, 0.853, 0.847) and a T1 step of 0.68 % of delta. The excess at the trimmed
+       code is now 2.9 to 4.4 % on every crossing (extracted). Left: two codes at ff, 1.6 V, 85 C with low
+       passives, where THD rises with amplitude (1.09 % at 392 mVpp); listed in ``signoff/pending``.
+     - ``make crossings`` (outside CI) on commit aae39b8, both conveyors extracted, recorded in the project's
+       crossings document: windows of 3 to 7 codes at six crossings, 2 codes (T1 = 3, 4) at ff, 1.6 V, 85 C with
+       low passives. Earlier runs: none at that crossing with R2 alone carrying the coarse trim.
    * - F1
      - The first cut of the coarse step put three changeover segments (series and bypass switch, W = 80 um PMOS)
        above R3's fine segments. Each conducting switch adds about 250 fF of gate capacitance at a fraction of

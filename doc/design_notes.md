@@ -129,7 +129,8 @@ sits where little of the swing reaches it.
 the band of excess that gives at least 300 mVpp and at most 1 % THD is about 1.7 % wide at ff, 1.6 V, 85 C with
 low passives, which fits one or two steps of 0.98 %. R1's margin pieces are now 0.007 N (LSB 0.68 % of delta),
 pivoted so that T1 = 101 keeps its delta, and R1's shares are 0.873, 0.860, 0.853 and 0.847 of branches 00 to 11.
-The eight codes still span 4.8 % of excess, against 2.6 to 3.4 % at T1 = 101 over the corners' trimmed codes.
+The eight codes still span 4.8 % of excess, against 2.6 to 3.4 % at T1 = 101 over the corners' trimmed codes
+(margin bench, schematic; the drawn conveyors add about 1 %).
 
 ## Bias, mid-rail buffer and sequencer
 
@@ -186,11 +187,17 @@ from the conveyors' copy mismatch, and the sample at 1.9 % settled at 283 mVpp, 
 The limiter's tail went from 6 to 7 units, which raises its saturation current from 64 to 76 nA and every
 amplitude by about 19 %; that sample now gives 366 mVpp.
 
-**One mismatch sample misses THD on IOUT_I (open).** With THD held at the eight tt samples, sample 8 reads
-1.27 % on IOUT_I against 0.69 to 0.93 % for the others (extracted conveyors). Its excess harmonic is the second
-(1.1 %), and IOUT_I carries an 11 mV offset, so the top of its 580 mVpp swing meets the Z copies' headroom at
-1.8 V. Lowering the default excess on R2's branch 01 by half a percent brought the swing to 536 mVpp but THD only
-to 1.18 %, so that change was not kept; the cause (copy headroom, or the offset behind it) is still to be mended.
+**One mismatch sample missed THD on IOUT_I.** With THD held at the eight tt samples, sample 8 read 1.27 % on
+IOUT_I against 0.69 to 0.93 % for the others (extracted conveyors). Its excess harmonic was the second (1.1 %)
+at 580 mVpp, and node A itself carried only 0.56 % of it: the rest came from the copy, whose PMOS and NMOS halves
+carry the two half-waves with slightly different gains once the swing outgrows the quiescent current. Lowering
+the default excess on R2's branch 01 by half a percent brought the swing to 536 mVpp but THD only to 1.18 %, so
+that change was not kept. Three runs at the eight samples then separated the causes (extracted, 4 ms): the
+smaller Miller capacitor and resistor of the margin fix alone gave 1.01 % at 633 mVpp, since less Miller current
+is left for the copies to miss; 20 % more quiescent current in the output pairs on top of that gave 0.91 % at
+566 mVpp for 14 uW more; and the Miller fix with the retuned arrays and R1 shares, which lower the default excess,
+gave 0.90 % at 523 mVpp with the quiescent current unchanged. The last is the design: the eight samples read
+0.62 to 0.90 % on IOUT_I and 0.24 to 0.61 % on IOUT_Q.
 
 **THD at ff_cold rose to 0.98 % with the larger amplitude.** Its second harmonic (0.8 %) dominated: at ff_cold
 the output current peaks near 2.9 uA against 2.6 uA of quiescent current in each copy, and the NMOS-driven copies
@@ -226,7 +233,8 @@ lines from 20 to 180 kHz, which keeps the meaning of its 0.3 uS limit.
 ## Crossings
 
 The crossings run (`make crossings`, described in `doc/crossings.md`) found these, none of which a sign-off
-corner shows.
+corner shows. The windows of T1 at the trimmed code are discussed under the trim arrays; after the coarse step
+that scales R2 and R3, six crossings give three codes or more, and ff, 1.6 V, 85 C with low passives gives two.
 
 **The conveyor's phase margin was 43 degrees at ff, 2.0 V, -40 C with high passives** (block deck, schematic),
 with 3.8 dB of peaking; the sign-off corners pair ff only with low passives. The Miller zero's resistor was the
