@@ -197,8 +197,9 @@ A run made outside CI says so, with its result and date.
        the supply ripple the OTA cancels at X reaches both halves of each copy together (60 kHz transadmittance
        0.134 to 0.012 uS at tt, schematic). ``psr`` is held over the square's lines from 20 to 180 kHz.
      - ``ripple`` rows at every corner and ``psr`` row ripple_gm at eight samples (CI); ``make ripple-mc``
-       outside CI, 2026-12-25, both conveyors extracted: rows ripple_spur_i_mc and ripple_spur_q_mc met at all
-       eight samples, worst -50.8 dBc (IOUT_I, sample 7), best -59.6 dBc.
+       outside CI, both conveyors extracted: rows ripple_spur_i_mc and ripple_spur_q_mc met at all eight samples,
+       worst -52.0 dBc (IOUT_I, sample 5), best -61.5 dBc (run of 2026-12-25 on commit aae39b8; the run before
+       the coarse-step and Miller changes gave -50.8 dBc at its worst).
    * - E1
      - At the trimmed code the T1 codes that meet amplitude and THD on both outputs spanned one or two, and none
        at ff, 1.6 V, 85 C with low passives: the small-signal excess ran from 1.3 % at T2 = 00 to 8.9 % at T2 = 11,

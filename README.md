@@ -25,51 +25,52 @@ degrees.
 
 Both conveyors are simulated on the extracted netlist of the drawn layout (capacitance only); the bias,
 mid-rail buffer, sequencer, trim arrays and limiter are schematics with estimated wire loads. The figures come
-from the CI run of 2026-12-25 on commit c2307c5 (`.ci/run` on a clean clone, exit 0): corners tt (1.8 V, 27 C), ss_hot
+from the CI run of 2026-12-25 on commit 54712fc (`.ci/run` on a clean clone, exit 0): corners tt (1.8 V, 27 C), ss_hot
 (1.6 V, 85 C), ss_cold (1.6 V, -40 C) and ff_cold (2.0 V, -40 C), with the kit's high passives at ss and low at
 ff, and eight mismatch samples at tt where a row asks for them. The default code is T2 = 01, T3 = 01100,
 T1 = 101. Rows marked "own" are the project's, beside the specification's.
 
 | figure | limit | worst (where) | range | bench |
 |---|---|---|---|---|
-| frequency, default code, tt | 48.5 to 51.5 kHz | 49.70 kHz | | osc |
-| frequency, default code, every corner | 36 to 70 kHz | 38.64 kHz (ss_hot) | 38.64 to 66.09 kHz | osc |
-| lag of IOUT_Q behind IOUT_I | 88 to 92 deg | 89.75 deg (ss_hot) | 89.75 to 90.68 deg over corners and samples | osc |
-| THD, IOUT_I | at most 1 % | 0.77 % (ff_cold) | 0.62 to 0.77 % | osc |
-| THD, IOUT_Q | at most 1 % | 0.64 % (ss_hot) | 0.36 to 0.64 % | osc |
-| amplitude, IOUT_I | at least 300 mVpp | 436 mVpp (ss_cold) | 436 to 514 mVpp | osc |
-| amplitude, IOUT_Q | at least 300 mVpp | 458 mVpp (ss_cold) | 458 to 539 mVpp | osc |
-| THD, IOUT_I, 8 samples (own) | at most 1 % | **1.27 % (sample 8), open** | 0.69 to 1.27 % | osc |
-| THD, IOUT_Q, 8 samples (own) | at most 1 % | 0.77 % (sample 8) | 0.31 to 0.77 % | osc |
-| amplitude, IOUT_I / IOUT_Q, 8 samples (own) | at least 300 mVpp | 400 / 414 mVpp (sample 1) | 400 to 600 mVpp | osc |
-| start-up to 90 % from the EN edge | at most 2 ms | 0.30 ms (sample 2) | 0.16 to 0.30 ms | osc |
+| frequency, default code, tt | 48.5 to 51.5 kHz | 49.52 kHz | | osc |
+| frequency, default code, every corner | 36 to 70 kHz | 38.49 kHz (ss_hot) | 38.49 to 65.84 kHz | osc |
+| lag of IOUT_Q behind IOUT_I, 8 samples | 88 to 92 deg | 90.29 deg (sample 8) | 90.29 to 90.50 deg | osc |
+| THD, IOUT_I | at most 1 % | 0.74 % (ff_cold) | 0.59 to 0.74 % | osc |
+| THD, IOUT_Q | at most 1 % | 0.59 % (ss_hot) | 0.33 to 0.59 % | osc |
+| amplitude, IOUT_I | at least 300 mVpp | 428 mVpp (ss_cold) | 428 to 496 mVpp | osc |
+| amplitude, IOUT_Q | at least 300 mVpp | 451 mVpp (ss_cold) | 451 to 522 mVpp | osc |
+| THD, IOUT_I, 8 samples (own) | at most 1 % | 0.90 % (sample 8) | 0.62 to 0.90 % | osc |
+| THD, IOUT_Q, 8 samples (own) | at most 1 % | 0.61 % (sample 8) | 0.24 to 0.61 % | osc |
+| amplitude, IOUT_I / IOUT_Q, 8 samples (own) | at least 300 mVpp | 354 / 374 mVpp (sample 1) | 354 to 570 mVpp | osc |
+| start-up to 90 % from the EN edge, 8 samples | at most 2 ms | 0.42 ms (sample 1) | 0.21 to 0.42 ms | osc |
 | power at 1.8 V, tt | at most 250 uW | 141 uW | | osc |
 | power-on, 1 ms ramp with EN tied to VDD: start-up from the ramp's end (own) | at most 2 ms | 1.22 ms (ss_hot) | 0.66 to 1.22 ms | poweron |
-| power-on: THD I / Q, amplitude I / Q, phase, power at tt (own) | as osc | 0.77 / 0.64 %, 436 / 458 mVpp, 89.75 deg, 141 uW | equal to osc within 0.1 % | poweron |
-| ripple spur, IOUT_I | at most -50 dBc | -54.2 dBc (ff_cold) | -59.1 to -54.2 dBc | ripple |
-| ripple spur, IOUT_Q | at most -50 dBc | -53.4 dBc (ff_cold) | -60.8 to -53.4 dBc | ripple |
-| VDD-to-ZP3 transadmittance over the square's lines, 8 samples (own) | at most 0.3 uS | 0.090 uS (sample 4) | 0.011 to 0.090 uS | psr |
-| follower bandwidth, conveyor 1 in place | at least 5 MHz | 6.59 MHz (ss_hot) | 6.59 to 9.79 MHz | ccii |
-| follower bandwidth, conveyor 2 in place | at least 5 MHz | 15.1 MHz (ss_hot) | 15.1 to 20.6 MHz | ccii |
-| follower bandwidth, one drawn conveyor, heavier load | at least 5 MHz | 10.5 MHz (ss_hot) | 10.5 to 15.1 MHz | bw (ccii configuration) |
-| phase margin, conveyor 1 / 2 | at least 45 deg | 69.4 / 51.6 deg (ss_cold) | | loop |
-| phase margin, mid-rail buffer | at least 45 deg | 79.1 deg (ff_cold) | 79.1 to 83.9 deg | loop |
-| phase margin, limiter's followers (own) | at least 45 deg | 58.8 deg (ss_cold) | 58.8 to 60.7 deg | loop |
+| power-on: phase over the corners (own) | 88 to 92 deg | 89.94 deg (ss_hot) | 89.94 to 90.83 deg | poweron |
+| power-on: THD I / Q, amplitude I / Q, power at tt (own) | as osc | 0.67 / 0.34 %, 473 / 497 mVpp, 141 uW | equal to osc within 0.1 % at every corner | poweron |
+| ripple spur, IOUT_I | at most -50 dBc | -54.1 dBc (ff_cold) | -60.2 to -54.1 dBc | ripple |
+| ripple spur, IOUT_Q | at most -50 dBc | -53.4 dBc (ff_cold) | -61.8 to -53.4 dBc | ripple |
+| VDD-to-ZP3 transadmittance over the square's lines, 8 samples (own) | at most 0.3 uS | 0.114 uS (sample 5) | 0.010 to 0.114 uS | psr |
+| follower bandwidth, conveyor 1 in place | at least 5 MHz | 6.11 MHz (ss_hot) | 6.11 to 9.03 MHz | ccii |
+| follower bandwidth, conveyor 2 in place | at least 5 MHz | 13.1 MHz (ss_hot) | 13.1 to 18.3 MHz | ccii |
+| follower bandwidth, one drawn conveyor, heavier load | at least 5 MHz | 10.2 MHz (ss_hot) | 10.2 to 14.7 MHz | bw (ccii configuration) |
+| phase margin, conveyor 1 / 2 | at least 45 deg | 70.3 / 61.8 deg (ss_cold) | | loop |
+| phase margin, mid-rail buffer | at least 45 deg | 78.8 deg (ff_cold) | 78.8 to 83.8 deg | loop |
+| phase margin, limiter's followers (own) | at least 45 deg | 58.6 deg (ss_cold) | 58.6 to 60.6 deg | loop |
 | QFG high-pass corner at 85 C | at most 500 Hz | 69 Hz (ff_cold) | 0.6 to 69 Hz | qfg |
-| R3 reach below / above the default code (schematic) | at least 15 % | 15.30 / 15.38 % (ss_cold) | | model |
-| R3 largest step (schematic) | at most 1.4 % | 1.357 % (ff_cold) | | model |
+| R3 reach below / above the default code (schematic) | at least 15 % | 15.29 / 15.36 % (ss_cold) | | model |
+| R3 largest step (schematic) | at most 1.4 % | 1.356 % (ff_cold) | | model |
 | frequency after trim | at most 1 % | pending: the trim is not built | | trim |
 | model against transistors | at most 1 % | pending: the model is not built | | model |
 
 The drawn conveyor alone (`signoff run signoff/ccii.toml`) ends SIGNOFF PASS: DRC clean in KLayout and Magic,
 LVS matched, 14,841 um2, and its planted layout fault caught. The macro's configuration ends SIGNOFF OPEN:
-what fails is on `signoff/pending`. Outside CI, the ripple rows at the eight samples are met (worst -50.8 dBc,
-`make ripple-mc`), and the crossings runs are recorded in the Crossings page of `doc/`.
+what fails is on `signoff/pending`. Outside CI, the ripple rows at the eight samples are met (worst -52.0 dBc,
+`make ripple-mc` on commit aae39b8), and the crossings runs are recorded in the Crossings page of `doc/`.
 
-Stretch rows, printed and gating nothing: THD at most 0.3 % is missed (0.77 % worst); the model's temperature
+Stretch rows, printed and gating nothing: THD at most 0.3 % is missed (0.74 % worst); the model's temperature
 drift is not measured yet.
 
-![start-up and steady I and Q at tt](doc/osc_tt.png)
+![start-up and steady I and Q at tt: the osc run at tt of the CI run on commit 54712fc, conveyors extracted](doc/osc_tt.png)
 
 ![the conveyor as drawn, 171 by 87 um](doc/ccii_layout.png)
 
