@@ -62,6 +62,7 @@ XRC11_20 nc11__19 nc11__20 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XRC11_21 nc11__20 nc11__21 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XRC11_22 nc11__21 nc11__22 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XRC11_23 nc11__22 t11 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+
 * coarse string to the T2 = 10 tap, 29 units from X
 XRC10_1 t11 nc10__1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XRC10_2 nc10__1 nc10__2 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
@@ -69,6 +70,7 @@ XRC10_3 nc10__2 nc10__3 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XRC10_4 nc10__3 nc10__4 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XRC10_5 nc10__4 nc10__5 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XRC10_6 nc10__5 t10 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+
 * coarse string to the T2 = 01 tap, 36 units from X
 XRC01_1 t10 nc01__1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XRC01_2 nc01__1 nc01__2 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
@@ -77,6 +79,7 @@ XRC01_4 nc01__3 nc01__4 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XRC01_5 nc01__4 nc01__5 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XRC01_6 nc01__5 nc01__6 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XRC01_7 nc01__6 t01 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
+
 * coarse string to the T2 = 00 tap, 48 units from X
 XRC00_1 t01 nc00__1 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}
 XRC00_2 nc00__1 nc00__2 VSS sky130_fd_pr__res_high_po W=0.69 L={lu}

@@ -22,8 +22,8 @@ for code, count in TAPS:
     L.append(f"* coarse string to the T2 = {code} tap, {taken} units from X")
     L += chain(f"C{code}_", prev, f"t{code}", count, "{lu}",
                "Ru 3.3 kOhm, identical units so heads and TC scale with count")
+    L.append("")
     prev = f"t{code}"
-L.append("")
 L.append("* one-hot tap select onto the fine segments")
 for code, _ in TAPS:
     L += tg(f"T{code}", "n5", f"t{code}", f"s{code}", f"s{code}b",
