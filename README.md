@@ -112,7 +112,7 @@ Two runs are too long for CI and are made by hand, their results recorded:
 | EN | input | enable, CMOS level; low powers the macro down and holds the tank; may be tied to VDD for supply ramps up to 15 ms |
 | T3_4..T3_0 | input | frequency trim, R3 = 36 + code units, default 01100 |
 | T2_1, T2_0 | input | coarse range, scales R2 and R3 together and switches R1 and the limiter with them, default 01 |
-| T1_2..T1_0 | input | start margin, raises R1 by about 1 % of R2 a step, default 101 |
+| T1_2..T1_0 | input | start margin, raises R1 by about 0.7 % of R2 a step, default 101 |
 | IOUT_I, IOUT_Q | output | output currents, each into 160 kOhm to VCM |
 | VCM | output | mid-rail, 0.6 VDD, the return of the output loads |
 

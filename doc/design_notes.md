@@ -103,7 +103,7 @@ THD stays under 0.75 % for an excess up to 7 %.
 **The excess at the trimmed code followed T2.** Conveyor 1's copies lead I_X by about omega Cc R2 (the Miller current
 that X supplies and the copies do not carry), and the fixed gate lag cancels that lead only at R2's middle
 branches. At T2 = 00 the crossings with low passives had 0.5 % of excess at the default T1, against 2.8 % at tt,
-T2 = 01. R1 is now a share of each branch of its own: 0.875 of branch 00, 0.855 of branches 01 and 10, 0.84 of
+T2 = 01. R1 became a share of each branch of its own: 0.875 of branch 00, 0.855 of branches 01 and 10, 0.84 of
 branch 11, which puts the default T1 near 2.6 to 3.4 % (in units of the nominal R2) on every branch at its
 trimmed code.
 
@@ -123,7 +123,8 @@ at tt read 1.97 % of excess against 2.88 % before. R3's coarse part is now a tap
 a tap onto the top of the fine segments (one-hot on T2), so six switches conduct at every code and the tap switch
 sits where little of the swing reaches it.
 
-**R1's step just over 1 %.** An exact 1 % LSB gave 1.004 % at ss_cold after switch resistance. The LSB is 0.98 %.
+**R1's step just over 1 %.** An exact 1 % LSB gave 1.004 % at ss_cold after switch resistance. The LSB became
+0.98 %, and later 0.68 % (below).
 
 **A T1 step of 1 % was too coarse for a three-code window.** With the excess held near 3 % at every trimmed code,
 the band of excess that gives at least 300 mVpp and at most 1 % THD is about 1.7 % wide at ff, 1.6 V, 85 C with
