@@ -5,12 +5,12 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 OSC_RUN = build/signoff/shuquad.sim.osc/spec/osc/$(CORNER)
 
-.PHONY: sim test pytest signoff margin reenable crossings ripple-mc clean
+.PHONY: sim test pytest signoff margin reenable crossings ripple-mc yield clean
 
-# osc bench at one corner, with its figures and the datasheet plot
-sim:
+# osc bench at one corner, with its figures and plot under build/
+sim: layout
 	$(SIGNOFF) sim signoff/shuquad.toml osc --corner $(CORNER) --samples 0
-	$(PYTHON) -m shuquad.plots osc $(OSC_RUN)/osc.raw doc/osc_$(CORNER).png
+	$(PYTHON) -m shuquad.plots osc $(OSC_RUN)/osc.raw build/sim/osc_$(CORNER).png
 
 # what CI runs: unit tests, then sign-off of every configuration
 test: layout pytest signoff
@@ -29,6 +29,10 @@ margin:
 reenable:
 	$(SIGNOFF) sim signoff/shuquad.toml reenable --corner $(CORNER) --samples 0
 
+# outside CI: the Monte Carlo record on the model (8 mismatch samples, 10000 parts), about 10 CPU-minutes
+yield: layout
+	$(SIGNOFF) sim signoff/shuquad.toml yield --corner tt --samples 0
+
 # outside CI: the ripple rows at the eight mismatch samples, about 100 CPU-minutes
 ripple-mc: layout
 	$(SIGNOFF) run records/ripple.toml
@@ -39,6 +43,21 @@ CROSSING_JOBS ?= 2
 crossings: layout
 	$(PYTHON) -m shuquad.crossings run --drawn --jobs $(CROSSING_JOBS) --signoff $(SIGNOFF); status=$$?; \
 	$(PYTHON) -m shuquad.crossings doc && exit $$status
+
+# the datasheet: the stage and power-down benches at each corner, then doc/datasheet.md and doc/ds_*.png from
+# them and the finished runs of make signoff (CI's own run serves)
+DATASHEET_CORNERS = tt ss_hot ss_cold ff_cold
+.PHONY: datasheet datasheet-runs
+datasheet-runs: layout
+	for corner in $(DATASHEET_CORNERS); do \
+	  $(SIGNOFF) sim signoff/shuquad.toml stage --corner $$corner --schematic --samples 0 \
+	    --out build/datasheet/stage/$$corner || exit 1; \
+	  $(SIGNOFF) sim signoff/shuquad.toml powerdown --corner $$corner --samples 0 \
+	    --out build/datasheet/powerdown/$$corner || exit 1; \
+	done
+
+datasheet:
+	$(PYTHON) -m shuquad.datasheet
 
 # the conveyor's layout from its Magic script, and its picture for the docs
 .PHONY: layout layout-png

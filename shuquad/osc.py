@@ -22,8 +22,8 @@ def figures(plot):
     return steady_figures(plot, edge_time(time, plot["v(en)"], supply / 2))
 
 
-def steady_figures(plot, started):
-    """Figures of steady I and Q over the last STEADY_S, with start-up counted from started (s).
+def steady_figures(plot, started, steady_s=STEADY_S):
+    """Figures of steady I and Q over the last steady_s, with start-up counted from started (s).
 
     Returns (values, the reason startup_ms is withheld or None).
     """
@@ -33,8 +33,8 @@ def steady_figures(plot, started):
     outputs = {"i": plot["v(iout_i)"] - plot["v(vcm)"], "q": plot["v(iout_q)"] - plot["v(vcm)"]}
 
     # Frequency and whole periods of the steady window
-    f0 = frequency(time, outputs["i"], stop - STEADY_S, stop)
-    periods = int(np.floor(STEADY_S * f0))
+    f0 = frequency(time, outputs["i"], stop - steady_s, stop)
+    periods = int(np.floor(steady_s * f0))
     spectra = {name: harmonics(time, signal, f0, stop, periods) for name, signal in outputs.items()}
     values = {
         "freq_khz": f0 / 1e3,
@@ -43,20 +43,20 @@ def steady_figures(plot, started):
         "thd_q_pct": thd_pct(spectra["q"]),
         "amp_i_mvpp": 1e3 * peak_to_peak(time, outputs["i"], f0, stop, periods),
         "amp_q_mvpp": 1e3 * peak_to_peak(time, outputs["q"], f0, stop, periods),
-        "power_uw": 1e6 * mean_power(time, plot["v(vdd)"], -plot["i(vsup)"], stop - STEADY_S, stop),
+        "power_uw": 1e6 * mean_power(time, plot["v(vdd)"], -plot["i(vsup)"], stop - steady_s, stop),
     }
 
     # Start-up, given only for a steady oscillation of full swing
     withheld, latest = None, started
     for name, signal in outputs.items():
         times, peaks = envelope(time, signal, started, stop, f0)
-        spread = flatness(times, peaks, stop - STEADY_S)
+        spread = flatness(times, peaks, stop - steady_s)
         swing = values[f"amp_{name}_mvpp"] / 1e3
         if swing < MIN_SWING_V or spread > MAX_SPREAD:
             withheld = (f"IOUT_{name.upper()} is not a steady oscillation of full swing: {1e3 * swing:.1f} mVpp, "
-                        f"envelope spread {100 * spread:.1f} % over the last {1e3 * STEADY_S:g} ms")
+                        f"envelope spread {100 * spread:.1f} % over the last {1e3 * steady_s:g} ms")
             break
-        _, reached = settling(times, peaks, stop - STEADY_S)
+        _, reached = settling(times, peaks, stop - steady_s)
         latest = max(latest, reached)
     if withheld is None:
         values["startup_ms"] = 1e3 * (latest - started)

@@ -34,14 +34,3 @@ def test_non_monotonic_array_fails():
 def test_wrong_count_fails():
     with pytest.raises(ValueError):
         arrays.r3_figures(ideal()[:31])
-
-
-def test_deck_ties_each_code():
-    deck = arrays.r3_deck("h.spice", "n.spice")
-    assert "Xr3_12 a12 vcm 0 vdd vdd 0 0 0 vdd vdd 0 r3_array" in deck
-    assert "Xr3_31 a31 vcm vdd vdd vdd vdd vdd 0 vdd vdd 0 r3_array" in deck
-
-
-def test_deck_ties_the_coarse_setting():
-    deck = arrays.r3_deck("h.spice", "n.spice", t2code=0b10)
-    assert "Xr3_0 a0 vcm 0 0 0 0 0 vdd 0 vdd 0 r3_array" in deck

@@ -1,0 +1,234 @@
+"""Monte Carlo on the model: parts drawn from the kit's spread, each trimmed as at the tester"""
+
+import csv
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import model, spice, trim
+
+TARGET_HZ = 50e3
+TOLERANCE_PCT = 1.0
+STARTUP_S = 2e-3
+MIN_SWING_VPP = 0.3
+MAX_THD_PCT = 1.0
+
+# process spread of the passives: the kit's res and cap corners taken as +-3 sigma
+# (res_high_po +13.8 % / -14.8 %, cap_mim_m3_1 +11.5 % / -11 %)
+PROCESS_SIGMA = {"r_global": (0.138 + 0.148) / 6, "c_global": (0.115 + 0.11) / 6}
+# the typical corner at the tester's conditions: the centre of the process spread
+CENTRE = ("tt", 27.0, 1.8)
+# CI's short run inside the trim bench, and the longer record (make yield)
+SHORT_SAMPLES, SHORT_PARTS = 4, 1000
+LONG_SAMPLES, LONG_PARTS = 8, 10000
+SEED = 1
+# the conveyor ports that act in the macro: conveyor 1 drives A, B and IOUT_I; conveyor 2 drives A and IOUT_Q
+PORTS = {1: ("zp1", "zp2", "zp3"), 2: ("zn", "zp3")}
+
+
+def deviations(nominal, sample):
+    """Relative deviation of each drawn parameter of a mismatch sample from the nominal macro."""
+    omega0, _, _ = nominal.crossing(model.T2_DEFAULT, model.T3_DEFAULT, model.T1_DEFAULT)
+
+    def at(values):
+        return complex(np.interp(omega0, nominal.omega, values.real) + 1j * np.interp(omega0, nominal.omega, values.imag))
+
+    found = {}
+    # arrays: resistance ratio at the default code
+    for kind, name in (("r1", f"r1_{model.T2_DEFAULT}_{model.T1_DEFAULT}"), ("r2", f"r2_{model.T2_DEFAULT}"),
+                       ("r3", f"r3_{model.T2_DEFAULT}_{model.T3_DEFAULT}")):
+        found[kind] = sample.r_ohm(name) / nominal.r_ohm(name) - 1
+    # tank capacitances at A and B
+    for net, key in (("A", "c_a"), ("B", "c_b")):
+        found[key] = at(sample.top[net]).imag / at(nominal.top[net]).imag - 1
+    # conveyors: follower gain and each acting copy
+    for number in (1, 2):
+        found[f"beta_{number}"] = abs(at(getattr(sample, f"c{number}").beta)) / abs(at(getattr(nominal, f"c{number}").beta)) - 1
+        for port in PORTS[number]:
+            found[f"alpha_{number}_{port}"] = (abs(at(getattr(sample, f"c{number}").alpha[port]))
+                                               / abs(at(getattr(nominal, f"c{number}").alpha[port])) - 1)
+    # limiter: saturation current, and the knee as that current over the small-signal conductance
+    t2 = model.T2_DEFAULT
+    current = np.ptp(sample.lim_i[t2]) / np.ptp(nominal.lim_i[t2])
+    slope = sample.limiter_conductance(t2, 1e-3) / nominal.limiter_conductance(t2, 1e-3)
+    found["lim_current"] = current - 1
+    found["lim_knee"] = current / slope - 1
+    found["v_kick"] = sample.v_kick / nominal.v_kick - 1
+    return found
+
+
+def sigmas(nominal, samples):
+    """RMS deviation of each parameter over the mismatch samples (their nominal is the mismatch-free macro),
+    with the passives' process spread added."""
+    if len(samples) < 2:
+        raise ValueError(f"{len(samples)} mismatch samples: at least 2 are needed for a spread")
+    rows = [deviations(nominal, sample) for sample in samples]
+    spread = {name: math.sqrt(sum(row[name] ** 2 for row in rows) / len(rows)) for name in rows[0]}
+    spread.update(PROCESS_SIGMA)
+    return spread
+
+
+@dataclass
+class Part:
+    """One drawn part after its trim."""
+    code: tuple
+    error_pct: float
+    startup_s: float
+    amp_vpp: float
+    thd_pct: float
+
+    @property
+    def trims(self):
+        return self.error_pct <= TOLERANCE_PCT
+
+    @property
+    def starts(self):
+        return self.startup_s <= STARTUP_S
+
+    @property
+    def swings(self):
+        return self.amp_vpp >= MIN_SWING_VPP
+
+    @property
+    def clean(self):
+        return self.thd_pct <= MAX_THD_PCT
+
+
+class Tester:
+    """The production trim with the model's parts standing in for the transistors."""
+
+    def __init__(self, macros):
+        self.macros = macros
+        self.nominal = macros["corner"]
+        self.default_hz = self.nominal.frequency_hz(*trim.DEFAULT_CODE)
+        self._t1 = {}
+
+    def model_t1(self, t2, t3):
+        """T1 that the trim picks on the model: the same for every part at a code (scaling moves frequency only)."""
+        if (t2, t3) not in self._t1:
+            try:
+                self._t1[t2, t3] = trim.smallest_t1(trim.start_ok(self.macros, t2, t3, quiet=True))
+            except trim.TrimError:
+                self._t1[t2, t3] = trim.T1_CODES[-1]
+        return self._t1[t2, t3]
+
+    def part(self, draw):
+        """Trim one part: time it at the default code, search the scaled model, check three codes on the part."""
+        part = {name: macro.perturbed(draw) for name, macro in self.macros.items()}
+        timed = part["corner"].frequency_hz(*trim.DEFAULT_CODE)
+        scaled = self.nominal.scaled(timed / self.default_hz)
+        found = trim.search(lambda t2, t3: scaled.frequency_hz(t2, t3, trim.DEFAULT_CODE[2]))
+        t1 = self.model_t1(found.t2, found.t3)
+
+        # the three checks and the walk onward, nearest in frequency, within the trim's run count
+        def error(t2, t3):
+            return abs(part["corner"].frequency_hz(t2, t3, t1) - TARGET_HZ)
+
+        tried = set(trim.neighbours(found.t2, found.t3))
+        t2, t3 = min(tried, key=lambda code: error(*code))
+        runs = 1 + len(tried)
+        while runs < trim.MAX_RUNS:
+            frequency = part["corner"].frequency_hz(t2, t3, t1)
+            onward = (t2, t3 - 1 if frequency < TARGET_HZ else t3 + 1)
+            if not trim.T3_LOWEST[t2] <= onward[1] < trim.T3_CODES or onward in tried:
+                break
+            runs += 1
+            tried.add(onward)
+            if not error(*onward) < error(t2, t3):
+                break
+            t2, t3 = onward
+
+        # T1 up at the kept code until it starts with full swing, here and carried over the range by the model
+        while t1 < trim.T1_CODES[-1]:
+            steady = part["corner"].steady(t2, t3, t1)
+            swing, startup, _ = trim.worst_swing(steady.amp_i_vpp, steady.amp_q_vpp, self.macros, (t2, t3, t1))
+            if (steady.startup_s <= STARTUP_S and min(steady.amp_i_vpp, steady.amp_q_vpp) >= MIN_SWING_VPP
+                    and swing >= MIN_SWING_VPP and startup <= STARTUP_S):
+                break
+            t1 += 1
+        kept = (t2, t3, t1)
+        error = 100 * abs(part["corner"].frequency_hz(*kept) - TARGET_HZ) / TARGET_HZ
+        startup, swing, thd = 0.0, math.inf, 0.0
+        for macro in part.values():
+            steady = macro.steady(*kept)
+            startup = max(startup, steady.startup_s)
+            swing = min(swing, steady.amp_i_vpp, steady.amp_q_vpp)
+            thd = max(thd, steady.thd_i_pct, steady.thd_q_pct) if swing > 0 else math.inf
+        return Part(kept, error, startup, swing, thd)
+
+
+def run(macros, spread, parts, seed=SEED, record=None):
+    """Draw parts with a fixed seed, trim each; return the shares in % (and write each part to record, a CSV)."""
+    if parts < 1:
+        raise ValueError(f"{parts} parts: at least one is needed")
+    generator = np.random.default_rng(seed)
+    names = sorted(spread)
+    tester = Tester(macros)
+    results = []
+    for _ in range(parts):
+        draw = {name: float(generator.normal(0, spread[name])) for name in names}
+        results.append((draw, tester.part(draw)))
+    if record is not None:
+        with open(record, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["t2code", "t3code", "t1code", "error_pct", "startup_ms", "amp_mvpp", "thd_pct"] + names)
+            for draw, part in results:
+                writer.writerow(list(part.code) + [f"{part.error_pct:.4f}", f"{1e3 * part.startup_s:.4f}",
+                                                   f"{1e3 * part.amp_vpp:.2f}", f"{part.thd_pct:.4f}"]
+                                + [f"{draw[name]:.5f}" for name in names])
+    checked = [part for _, part in results]
+
+    def share(test):
+        return 100 * sum(map(test, checked)) / len(checked)
+
+    return {
+        "yield_parts": len(checked),
+        "yield_trim_pct": share(lambda part: part.trims),
+        "yield_start_pct": share(lambda part: part.starts),
+        "yield_amp_pct": share(lambda part: part.swings),
+        "yield_thd_pct": share(lambda part: part.clean),
+        "yield_pct": share(lambda part: part.trims and part.starts and part.swings and part.clean),
+        "yield_worst_error_pct": max(part.error_pct for part in checked),
+    }
+
+
+def samples(folder, header, netlist, count):
+    """The model at mismatch samples 1..count of the corner (fixed seeds)."""
+    return [model.build(Path(folder), header, netlist, seed=seed) for seed in range(1, count + 1)]
+
+
+def at_centre():
+    """True at the typical process, 27 C and 1.8 V (signoff's corner variables)."""
+    try:
+        return (os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_TEMP"]),
+                float(os.environ["SIGNOFF_VDD"])) == CENTRE
+    except KeyError as missing:
+        raise spice.SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+
+
+def main():
+    """The longer record: the model at the corner and over temperature and supply, LONG_SAMPLES mismatch samples,
+    LONG_PARTS parts; the parts in parts.csv."""
+    try:
+        folder, header, netlist = spice.signoff_files()
+        macros = {"corner": model.build(folder / "model", header, netlist)}
+        for temp, vdd in trim.CONDITIONS:
+            macros[f"{temp:+d} C, {vdd:g} V"] = model.build(folder / "model", header, netlist, temp=temp, vdd=vdd)
+        spread = sigmas(macros["corner"], samples(folder / "samples", header, netlist, LONG_SAMPLES))
+        for name, value in sorted(spread.items()):
+            print(f"yield: sigma of {name} {100 * value:.3f} %", flush=True)
+        values = run(macros, spread, LONG_PARTS, record=folder / "parts.csv")
+    except (model.ModelError, trim.TrimError, spice.SimulationError, ValueError, OSError) as error:
+        print(f"yield: failed: {error}")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,9 @@
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.include /pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include /pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.option seed=1 reltol=1e-4
+.temp 27
+.param vdd=1.8
+.param vddio=3.3

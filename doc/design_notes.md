@@ -260,3 +260,54 @@ point, which there began a turn away. Every margin in the bench is now brought i
 T1 = 000 (excess -4.3 % by the margin bench) the kick grows into a 236 mVpp oscillation, while T1 = 001 and 010
 decay. The cause is not analysed yet. Such a part fails the amplitude row, so a trim that picks the smallest T1
 meeting amplitude never chooses it.
+
+## Model, production trim and yield
+
+**The model's block decks first took four minutes and 7 GB at a corner.** All 164 array codes as instances in one
+deck needed 6.8 GB and ran for over 15 minutes, and the limiter's DC sweep took gmin stepping at each of its 181
+points (2.5 minutes). Outside signoff the runs also lacked its `set ngbehavior=hsa` start-up file, which alone made
+a 32-code R3 deck 70 s instead of 10 s. Fix: eight reruns of one small deck with three trim lines altered (R3's
+fine segments are the same on every coarse tap, so another T2 is its tap's offset at T3 = 01100: the R3 figures on
+every T2 agree with the 128-instance deck to four digits), and the limiter's curve from a 100 us ramp (under 1 nA
+of capacitive current). A build now takes about 25 s wall and 40 CPU-s.
+
+**A pulse bench clock tripled the trim's transistor runs.** Every pulse corner is a simulator breakpoint, after
+which the step drops and climbs back, about 24 steps a clock period; 1000 counts put 4000 corners in the gate.
+Fix: a 2.5 MHz sine, squared at half swing by the counter, through 1 kOhm into 1 fF. From 10 fF up the capacitor's
+truncation error limited the step (+50 to +83 % steps); at 1 fF the run takes the same 10029 steps as with no clock
+(1 ms run at tt, +6 % wall time).
+
+**The best of three checked codes missed 1 % when the model was off by more than a step.** The model is scaled at
+the default code only; with an early stand-in model whose coarse ratio on T2 = 11 was 3 % off at ss_hot, all three
+checked codes lay below 50 kHz (48.93 kHz at best). Fix: the trim steps on towards the target while the error
+falls and runs remain (eight a corner), which reached 50.23 kHz in two more runs.
+
+**The trim kept a farther code when the nearest one's swing was short.** The first cut kept the code nearest 50 kHz
+among those that also started with 300 mVpp; at the smallest T1 the model allows, mismatch parts often sat a few
+mV under 300 mVpp at the nearest code, and the Monte Carlo on the model then trimmed 5 % of parts outside 1 % (worst
+1.75 %). Fix: keep the code nearest in frequency, then raise T1 at that code until it starts with full swing.
+
+**`.noise` after a `save` list stopped with "no data saved for Noise analysis"**, then a misleading "Too many
+iterations without convergence": the save list also applies to `noise`. Fix: `delete all` before `noise`.
+
+**Node A's noise is 99 % conveyors** (estimate from .noise, model bench at tt, extracted conveyors): about 30 % of
+it is 1/f even at f0; the gate-lag resistors RG and RGP (about 160 k and 100 k of res_high_po) make about a third,
+and the output and copy NMOS about a fifth; the trim arrays make under 1 %. A smaller RG with a larger gate
+capacitance, for the same pole, would cut the largest single source.
+
+**The output stage's PMOS current read negative.** The first stage post script took ngspice's drain current as
+positive into the drain, so the PMOS's quiescent current came out at -3.07 uA; ngspice's BSIM4 gives a conducting
+device of either type a positive drain current. The script now uses it as printed and fails when either
+quiescent current is not positive.
+
+**The output stage works in class A** (review case E5). The stage bench (schematic, 2026-12-25) puts each output
+device's quiescent current at 2.6 to 3.3 uA and its least current in oscillation at 1.4 uA or more, against a peak
+out of X of 1.1 to 1.7 uA; the PMOS carries 11 to 13 % of the swing. The 2.9 uA peak at ff_cold in the note on
+THD under Macro came before the arrays were set again for a lower excess.
+
+**The smallest T1 on the nominal model left 15 % of Monte Carlo parts under 300 mVpp somewhere in the range.** The
+trim first picked T1 on the model over temperature and supply and checked the part at the tester's corner only;
+the part's own mismatch (the limiter's current alone about 9 % sigma over four samples) then took it under 300 mVpp
+at -40 C, 2.0 V or 85 C, 1.6 V while it passed at 27 C (yield 85.1 % of 1000 parts at tt). Fix: the part's measured
+swing at its kept code is carried to each end of the range by the model's ratio to the corner, and T1 rises until
+that too holds (yield 99.6 % of the same parts).
