@@ -13,14 +13,16 @@ TOP = ROOT / "cells" / "shuquad.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
 PROJECT_CELLS = ("ccii", "bias", "vcm_buf", "r3_array", "r2_array", "r1_array", "lim", "seq", "shuquad")
 
-# conveyor grid: the fundamental of every code and corner, and harmonics 2 to 5 for THD
-GRID = "ac dec 60 15k 600k"
+# conveyor grid: the fundamental of every code and corner, and its harmonics 2 to 10 for THD
+GRID = "ac dec 60 15k 1.2meg"
 # arrays and plain passives are G + jwC over the band: three points fit them
 PASSIVE_GRID = "ac lin 3 40k 60k"
 T2_CODES = range(4)
 T3_CODES = range(32)
 T1_CODES = range(8)
 T2_DEFAULT, T3_DEFAULT = 1, 12
+# R3 on another T2 from its tap's offset must match a simulated code within this share
+SERIES_TOLERANCE = 1e-3
 # the conveyors' Z ports and the nets that each drives in the macro
 Z_PORTS = ("zp1", "zp2", "zp3", "zn")
 # top nets of the model, and the names the top's own devices give them
@@ -180,8 +182,9 @@ def array_deck(header_text, netlist):
     """R1, R2 and R3 between a driven end and VCM, in eight reruns with three trim lines altered.
 
     Rerun k sets T1 = k on R1 of each T2, and T3 = 4k + j on four R3 instances (j tied) at T2 = 01. R2 and R3's
-    other coarse taps (at T3 = 01100) are tied. R3's fine segments are the same on every tap, so R3 on another
-    T2 is R3 at T2 = 01 plus that tap's difference at T3 = 01100 (array_admittances).
+    other coarse taps (at T3 = 01100, and at 11111 to check the sum) are tied. R3's fine segments are the same
+    on every tap, so R3 on another T2 is R3 at T2 = 01 plus that tap's difference at T3 = 01100
+    (array_admittances).
     """
     supply = text_value(header_text, "vdd")
     lines = ["* trim arrays at every code, small signal", header_text, f'.include "{netlist}"',
@@ -196,9 +199,12 @@ def array_deck(header_text, netlist):
                   f"Va_r2_{t2} a_r2_{t2} vcm dc 0 ac 1", f"Xr2_{t2} a_r2_{t2} vcm {bits(t2, 2)} vdd 0 r2_array"]
         if t2 != T2_DEFAULT:
             lines += [f"Va_tap_{t2} a_tap_{t2} vcm dc 0 ac 1",
-                      f"Xtap_{t2} a_tap_{t2} vcm {bits(T3_DEFAULT, 5)} {bits(t2, 2)} vdd 0 r3_array"]
+                      f"Xtap_{t2} a_tap_{t2} vcm {bits(T3_DEFAULT, 5)} {bits(t2, 2)} vdd 0 r3_array",
+                      f"Va_end_{t2} a_end_{t2} vcm dc 0 ac 1",
+                      f"Xend_{t2} a_end_{t2} vcm {bits(T3_CODES[-1], 5)} {bits(t2, 2)} vdd 0 r3_array"]
     currents = ([f"i(va_r3_{j})" for j in range(4)] + [f"i(va_r1_{t2})" for t2 in T2_CODES]
-                + [f"i(va_r2_{t2})" for t2 in T2_CODES] + [f"i(va_tap_{t2})" for t2 in T2_CODES if t2 != T2_DEFAULT])
+                + [f"i(va_r2_{t2})" for t2 in T2_CODES]
+                + [f"i(va_{kind}_{t2})" for kind in ("tap", "end") for t2 in T2_CODES if t2 != T2_DEFAULT])
     lines += [".control", "set num_threads=1", "set appendwrite"]
     for k in range(8):
         lines += [f"alter vk{bit} dc = {supply if k >> bit & 1 else 0}" for bit in range(3)]
@@ -225,6 +231,12 @@ def array_admittances(plots):
             offset = -1 / plots[0][f"i(va_tap_{t2})"] - 1 / found[f"r3_{T2_DEFAULT}_{T3_DEFAULT}"]
             for t3 in T3_CODES:
                 found[f"r3_{t2}_{t3}"] = 1 / (1 / found[f"r3_{T2_DEFAULT}_{t3}"] + offset)
+            # check the series sum at the far end of the fine range, simulated on this tap
+            end = -plots[0][f"i(va_end_{t2})"]
+            derived = found[f"r3_{t2}_{T3_CODES[-1]}"]
+            if np.max(np.abs(derived.real / end.real - 1)) > SERIES_TOLERANCE:
+                raise BlockError(f"R3 on T2 = {t2} at T3 = {T3_CODES[-1]}: the tap's offset gives "
+                                 f"{1 / derived.real[0]:.1f} Ohm, the array {1 / end.real[0]:.1f} Ohm")
     return {name: (frequency, admittance) for name, admittance in found.items()}
 
 

@@ -26,7 +26,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import MaxNLocator  # noqa: E402
 
-from . import raw, stage  # noqa: E402
+from . import osc, raw, stage  # noqa: E402
 from .measure import MeasureError, spectrum  # noqa: E402
 
 CONFIG = "signoff/shuquad.toml"
@@ -122,7 +122,7 @@ CHARACTERISTICS = (
 
 TRIM_FIGURES = ("t2code", "t3code", "t1code", "f_khz", "freq_err_pct", "amp_i_mvpp", "amp_q_mvpp", "thd_i_pct",
                 "thd_q_pct", "startup_ms")
-YIELD_FIGURES = ("yield_parts", "yield_trim_pct", "yield_start_pct", "yield_amp_pct", "yield_thd_pct", "yield_pct",
+YIELD_FIGURES = ("yield_parts", "yield_rejected_pct", "yield_trim_pct", "yield_start_pct", "yield_amp_pct", "yield_thd_pct", "yield_pct",
                  "yield_worst_error_pct")
 STAGE_FIGURES = ("iq_n_ua", "iq_p_ua", "ix_peak_ua", "in_peak_ua", "in_min_ua", "ip_peak_ua", "ip_min_ua",
                  "share_p_pct")
@@ -481,7 +481,8 @@ def yield_text(sources):
                              f"{errors.size}")
     amp_i = [sources.value("trim", name, "amp_i_mvpp") for name in sources.corner_names]
     amp_q = [sources.value("trim", name, "amp_q_mvpp") for name in sources.corner_names]
-    rows = [["Parts trimmed within 1 %", number(value["yield_trim_pct"], 3)],
+    rows = [["Parts the trim stops on (rejected)", number(value["yield_rejected_pct"], 3)],
+            ["Parts trimmed within 1 %", number(value["yield_trim_pct"], 3)],
             ["Parts starting within 2 ms", number(value["yield_start_pct"], 3)],
             ["Parts at 300 mVpp or more", number(value["yield_amp_pct"], 3)],
             ["Parts at 1 % THD or less", number(value["yield_thd_pct"], 3)],
@@ -489,7 +490,12 @@ def yield_text(sources):
     main = sources.main
     sigma = amplitudes.std(ddof=1) if amplitudes.size > 1 else 0.0
     return "\n".join([
-        table([f"Yield over {errors.size} parts at tt (model)", "%"], rows), "",
+        table([f"Yield over {errors.size} parts drawn about tt (model)", "%"], rows), "",
+        "Each part is drawn about the typical corner: the passives' process spread (the kit's res and cap corners "
+        "taken as 3 sigma) and the mismatch of the block decks' samples (four in CI), the MOS process held at tt; "
+        "each is trimmed at 27 C and 1.8 V as the production trim does, and its start-up, swing and THD are the "
+        "worst over -40 to 85 C and 1.6 to 2.0 V. The model's THD is the limiter's alone, scaled to the THD that "
+        "the trim measured on transistors at its kept code.", "",
         f"The worst trimmed error over the parts is {number(value['yield_worst_error_pct'], 3)} % (model, "
         f"run {main.label}).", "",
         f"At the trimmed code the amplitude spans {number(min(amp_i))} to {number(max(amp_i))} mVpp on IOUT_I and "
@@ -603,7 +609,8 @@ def spectrum_png(sources, path):
     plot = read_raw(folder / "osc.raw", ("time", "v(iout_i)", "v(iout_q)", "v(vcm)"))
     time = plot["time"]
     stop = float(time[-1])
-    start = stop - 2e-3
+    # the osc bench's steady window: its last 1 ms
+    start = stop - osc.STEADY_S
     figure, axes = new_figure()
     for name in ("i", "q"):
         try:
@@ -617,7 +624,7 @@ def spectrum_png(sources, path):
         axes.plot(freqs[band] / 1e3, level[band], linewidth=0.7, label=f"IOUT_{name.upper()}, THD {number(thd, 3)} %")
     axes.set(xlabel="frequency (kHz)", ylabel="level (dBc)", ylim=(-140, 5))
     axes.legend(loc="upper right", fontsize=8)
-    save(figure, axes, path, f"Output spectrum at tt, last 2 ms, Blackman-Harris: {sources.main.netlists}\n"
+    save(figure, axes, path, f"Output spectrum at tt, last {1e3 * osc.STEADY_S:g} ms, Blackman-Harris: {sources.main.netlists}\n"
                              f"({sources.stamp(sources.main)})")
 
 

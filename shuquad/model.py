@@ -9,10 +9,8 @@ import numpy as np
 
 from . import arrays, blocks, noise, spice, trim
 
-TARGET_HZ = 50e3
 HARMONICS = range(2, 11)
 T2_DEFAULT, T3_DEFAULT, T1_DEFAULT = 1, 12, 5
-STARTUP_LIMIT_S = 2e-3
 
 
 class ModelError(ValueError):
@@ -113,15 +111,15 @@ class Macro:
     def matrix(self, t2, t3, t1):
         """M (2 x 2 on the grid) with M [V_A, V_B] = 0, and the conveyors' transfers I_X / V_Y."""
         check_code(t2, t3, t1)
-        c1, c2 = self.c1, self.c2
-        t_1 = c1.transfer(self.array(f"r2_{t2}") + self.top["X1"])
-        t_2 = c2.transfer(self.array(f"r3_{t2}_{t3}") + self.top["X2"])
-        m11 = (self.top["A"] + self.array(f"r1_{t2}_{t1}") + self.lim_ac[t2] + c1.yy + c1.h * t_1
-               - c1.g["zp1"] - c1.alpha["zp1"] * t_1 + c1.yz["zp1"] + c2.yz["zn"])
-        m12 = -(c2.g["zn"] + c2.alpha["zn"] * t_2)
-        m21 = -(c1.g["zp2"] + c1.alpha["zp2"] * t_1)
-        m22 = self.top["B"] + c2.yy + c2.h * t_2 + c1.yz["zp2"]
-        return (m11, m12, m21, m22), (t_1, t_2)
+        first, second = self.c1, self.c2
+        transfer_1 = first.transfer(self.array(f"r2_{t2}") + self.top["X1"])
+        transfer_2 = second.transfer(self.array(f"r3_{t2}_{t3}") + self.top["X2"])
+        m11 = (self.top["A"] + self.array(f"r1_{t2}_{t1}") + self.lim_ac[t2] + first.yy + first.h * transfer_1
+               - first.g["zp1"] - first.alpha["zp1"] * transfer_1 + first.yz["zp1"] + second.yz["zn"])
+        m12 = -(second.g["zn"] + second.alpha["zn"] * transfer_2)
+        m21 = -(first.g["zp2"] + first.alpha["zp2"] * transfer_1)
+        m22 = self.top["B"] + second.yy + second.h * transfer_2 + first.yz["zp2"]
+        return (m11, m12, m21, m22), (transfer_1, transfer_2)
 
     def input_admittance(self, t2, t3, t1):
         """Y at node A with node B's branch folded in: Y_A = M11 - M12 M21 / M22."""
@@ -264,12 +262,12 @@ class Macro:
         def at(values, omega):
             return np.interp(omega, self.omega, values.real) + 1j * np.interp(omega, self.omega, values.imag)
 
-        (_, _, m21, m22), (t_1, t_2) = self.matrix(t2, t3, t1)
+        (_, _, m21, m22), (transfer_1, transfer_2) = self.matrix(t2, t3, t1)
         y_a = self.input_admittance(t2, t3, t1)
-        c1, c2 = self.c1, self.c2
-        to_i = (c1.g["zp3"] + c1.alpha["zp3"] * t_1) / (self.top["IOUT_I"] + c1.yz["zp3"])
+        first, second = self.c1, self.c2
+        to_i = (first.g["zp3"] + first.alpha["zp3"] * transfer_1) / (self.top["IOUT_I"] + first.yz["zp3"])
         b_per_a = -m21 / m22
-        to_q = b_per_a * (c2.g["zp3"] + c2.alpha["zp3"] * t_2) / (self.top["IOUT_Q"] + c2.yz["zp3"])
+        to_q = b_per_a * (second.g["zp3"] + second.alpha["zp3"] * transfer_2) / (self.top["IOUT_Q"] + second.yz["zp3"])
         amp_i = 2 * amplitude * abs(at(to_i, omega0))
         amp_q = 2 * amplitude * abs(at(to_q, omega0))
         currents = self.limiter_harmonics(t2, amplitude)

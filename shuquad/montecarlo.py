@@ -74,12 +74,13 @@ def sigmas(nominal, samples):
 
 @dataclass
 class Part:
-    """One drawn part after its trim."""
+    """One drawn part after its trim: its worst start-up, smaller swing and larger THD over the conditions."""
     code: tuple
     error_pct: float
     startup_s: float
     amp_vpp: float
     thd_pct: float
+    reason: str = ""
 
     @property
     def trims(self):
@@ -99,75 +100,114 @@ class Part:
 
 
 class Tester:
-    """The production trim with the model's parts standing in for the transistors."""
+    """The production trim with the model's parts standing in for the transistors.
 
-    def __init__(self, macros):
+    It follows trim.trim step for step: the timed default code (the counter's +-1 count drawn on every reading),
+    the search on the scaled nominal model, T1 from the model over the range, three checks and the walk onward
+    in frequency, T1 raised until the part's swing carried over the range holds and stepped down while it still
+    does, at most trim.MAX_RUNS readings. A part the trim would stop on is a reject, with its reason.
+    """
+
+    def __init__(self, macros, generator=None, lsb_pct=None, thd_scale=(1.0, 1.0)):
         self.macros = macros
         self.nominal = macros["corner"]
         self.default_hz = self.nominal.frequency_hz(*trim.DEFAULT_CODE)
+        self.generator = np.random.default_rng(SEED) if generator is None else generator
+        self.lsb, self.thd_scale = (trim.LSB_PCT if lsb_pct is None else lsb_pct) / 100, thd_scale
         self._t1 = {}
 
     def model_t1(self, t2, t3):
         """T1 that the trim picks on the model: the same for every part at a code (scaling moves frequency only)."""
         if (t2, t3) not in self._t1:
-            try:
-                self._t1[t2, t3] = trim.smallest_t1(trim.start_ok(self.macros, t2, t3, quiet=True))
-            except trim.TrimError:
-                self._t1[t2, t3] = trim.T1_CODES[-1]
+            self._t1[t2, t3] = trim.smallest_t1(trim.start_ok(self.macros, t2, t3, quiet=True))
         return self._t1[t2, t3]
 
     def part(self, draw):
-        """Trim one part: time it at the default code, search the scaled model, check three codes on the part."""
+        """Trim one part; a part the trim would stop on comes back as a reject (Part.reason)."""
+        try:
+            return self._trim(draw)
+        except (trim.TrimError, model.ModelError) as error:
+            return Part((-1, -1, -1), math.inf, math.inf, 0.0, math.inf, reason=str(error))
+
+    def _trim(self, draw):
         part = {name: macro.perturbed(draw) for name, macro in self.macros.items()}
-        timed = part["corner"].frequency_hz(*trim.DEFAULT_CODE)
+        runs = 0
+
+        def reading(code):
+            """One transistor run: the part's frequency as the counter reads it, and its steady figures."""
+            nonlocal runs
+            runs += 1
+            if runs > trim.MAX_RUNS:
+                raise trim.TrimError(f"the trim needs more than {trim.MAX_RUNS} transistor runs")
+            steady = part["corner"].steady(*code)
+            return steady.frequency_hz * (1 + self.lsb * self.generator.uniform(-1, 1)), steady
+
+        timed, _ = reading(trim.DEFAULT_CODE)
         scaled = self.nominal.scaled(timed / self.default_hz)
         found = trim.search(lambda t2, t3: scaled.frequency_hz(t2, t3, trim.DEFAULT_CODE[2]))
         t1 = self.model_t1(found.t2, found.t3)
 
-        # the three checks and the walk onward, nearest in frequency, within the trim's run count
-        def error(t2, t3):
-            return abs(part["corner"].frequency_hz(t2, t3, t1) - TARGET_HZ)
+        # the three checks and the walk onward, nearest in frequency
+        read = {(t2, t3, t1): reading((t2, t3, t1)) for t2, t3 in trim.neighbours(found.t2, found.t3)}
 
-        tried = set(trim.neighbours(found.t2, found.t3))
-        t2, t3 = min(tried, key=lambda code: error(*code))
-        runs = 1 + len(tried)
+        def miss(code):
+            return abs(read[code][0] - TARGET_HZ)
+
+        kept = min(read, key=miss)
         while runs < trim.MAX_RUNS:
-            frequency = part["corner"].frequency_hz(t2, t3, t1)
-            onward = (t2, t3 - 1 if frequency < TARGET_HZ else t3 + 1)
-            if not trim.T3_LOWEST[t2] <= onward[1] < trim.T3_CODES or onward in tried:
+            t2, t3, _ = kept
+            onward = (t2, t3 - 1 if read[kept][0] < TARGET_HZ else t3 + 1, t1)
+            if not trim.T3_LOWEST[t2] <= onward[1] < trim.T3_CODES or onward in read:
                 break
-            runs += 1
-            tried.add(onward)
-            if not error(*onward) < error(t2, t3):
+            read[onward] = reading(onward)
+            if not miss(onward) < miss(kept):
                 break
-            t2, t3 = onward
+            kept = onward
 
-        # T1 up at the kept code until it starts with full swing, here and carried over the range by the model
-        while t1 < trim.T1_CODES[-1]:
-            steady = part["corner"].steady(t2, t3, t1)
-            swing, startup, _ = trim.worst_swing(steady.amp_i_vpp, steady.amp_q_vpp, self.macros, (t2, t3, t1))
-            if (steady.startup_s <= STARTUP_S and min(steady.amp_i_vpp, steady.amp_q_vpp) >= MIN_SWING_VPP
-                    and swing >= MIN_SWING_VPP and startup <= STARTUP_S):
+        def holds(code):
+            steady = read[code][1]
+            swing, startup, _ = trim.worst_swing(steady.amp_i_vpp, steady.amp_q_vpp, self.macros, code)
+            return (steady.startup_s <= STARTUP_S and min(steady.amp_i_vpp, steady.amp_q_vpp) >= MIN_SWING_VPP
+                    and swing >= MIN_SWING_VPP and startup <= STARTUP_S)
+
+        # T1 up until the part holds here and carried over the range, then down while it still does
+        while not holds(kept):
+            if kept[2] + 1 not in trim.T1_CODES:
+                raise trim.TrimError(f"T2 {kept[0]}, T3 {kept[1]} does not hold with T1 at its top")
+            kept = (kept[0], kept[1], kept[2] + 1)
+            read[kept] = reading(kept)
+        while runs < trim.MAX_RUNS and kept[2] > trim.T1_CODES[0]:
+            lower = (kept[0], kept[1], kept[2] - 1)
+            if lower in read:
                 break
-            t1 += 1
-        kept = (t2, t3, t1)
+            read[lower] = reading(lower)
+            if not holds(lower):
+                break
+            kept = lower
+
+        # the part as built, at the tester's corner and over temperature and supply
         error = 100 * abs(part["corner"].frequency_hz(*kept) - TARGET_HZ) / TARGET_HZ
         startup, swing, thd = 0.0, math.inf, 0.0
         for macro in part.values():
             steady = macro.steady(*kept)
             startup = max(startup, steady.startup_s)
             swing = min(swing, steady.amp_i_vpp, steady.amp_q_vpp)
-            thd = max(thd, steady.thd_i_pct, steady.thd_q_pct) if swing > 0 else math.inf
+            thd = (max(thd, steady.thd_i_pct * self.thd_scale[0], steady.thd_q_pct * self.thd_scale[1])
+                   if swing > 0 else math.inf)
         return Part(kept, error, startup, swing, thd)
 
 
-def run(macros, spread, parts, seed=SEED, record=None):
-    """Draw parts with a fixed seed, trim each; return the shares in % (and write each part to record, a CSV)."""
+def run(macros, spread, parts, seed=SEED, record=None, thd_scale=(1.0, 1.0)):
+    """Draw parts with a fixed seed, trim each; return the shares in % (and write each part to record, a CSV).
+
+    thd_scale multiplies the model's THD of I and Q (the limiter's harmonics alone), so that the part at the
+    nominal draw reads the THD measured on transistors at its trimmed code.
+    """
     if parts < 1:
         raise ValueError(f"{parts} parts: at least one is needed")
     generator = np.random.default_rng(seed)
     names = sorted(spread)
-    tester = Tester(macros)
+    tester = Tester(macros, generator, thd_scale=thd_scale)
     results = []
     for _ in range(parts):
         draw = {name: float(generator.normal(0, spread[name])) for name in names}
@@ -175,24 +215,30 @@ def run(macros, spread, parts, seed=SEED, record=None):
     if record is not None:
         with open(record, "w", newline="") as handle:
             writer = csv.writer(handle)
-            writer.writerow(["t2code", "t3code", "t1code", "error_pct", "startup_ms", "amp_mvpp", "thd_pct"] + names)
+            writer.writerow(["t2code", "t3code", "t1code", "error_pct", "startup_ms", "amp_mvpp", "thd_pct", "reject"]
+                            + names)
             for draw, part in results:
                 writer.writerow(list(part.code) + [f"{part.error_pct:.4f}", f"{1e3 * part.startup_s:.4f}",
-                                                   f"{1e3 * part.amp_vpp:.2f}", f"{part.thd_pct:.4f}"]
+                                                   f"{1e3 * part.amp_vpp:.2f}", f"{part.thd_pct:.4f}", part.reason]
                                 + [f"{draw[name]:.5f}" for name in names])
     checked = [part for _, part in results]
+    rejects = [part.reason for part in checked if part.reason]
+    for reason in sorted(set(rejects)):
+        print(f"yield: {rejects.count(reason)} parts rejected by the trim: {reason}", flush=True)
 
     def share(test):
         return 100 * sum(map(test, checked)) / len(checked)
 
     return {
         "yield_parts": len(checked),
+        "yield_rejected_pct": 100 * len(rejects) / len(checked),
         "yield_trim_pct": share(lambda part: part.trims),
         "yield_start_pct": share(lambda part: part.starts),
         "yield_amp_pct": share(lambda part: part.swings),
         "yield_thd_pct": share(lambda part: part.clean),
         "yield_pct": share(lambda part: part.trims and part.starts and part.swings and part.clean),
-        "yield_worst_error_pct": max(part.error_pct for part in checked),
+        "yield_worst_error_pct": max(part.error_pct for part in checked if not part.reason) if len(rejects) < len(checked)
+        else math.inf,
     }
 
 

@@ -1,8 +1,6 @@
 """The oscillator's noise: an estimate from .noise at the pinned operating point, not a measurement"""
 
 import math
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -209,31 +207,3 @@ def contributors(path, temperature_c, largest=6):
         equivalent = f"{thermal / part / 1e3:.0f} kOhm" if part > 0 else "silent"
         lines.append(f"noise: {name} at A as 4kT/R of {equivalent}")
     return lines
-
-
-def temperature():
-    """The corner's temperature in C, as signoff sets it."""
-    try:
-        return float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        raise ValueError("SIGNOFF_TEMP is not a temperature: run this bench through signoff") from None
-
-
-def main():
-    try:
-        folder, header, netlist = spice.signoff_files()
-        print(f"noise: .noise at node A of the macro at the default code in {folder}; figures are estimates")
-        figures = estimate(folder, header, netlist, c_a_farad=20.5e-12, v_a_peak=0.17)
-        lines = contributors(Path(folder) / "noise.raw", temperature())
-    except (spice.SimulationError, ValueError) as error:
-        print(f"noise: failed: {error}")
-        return 1
-    for line in lines:
-        print(line)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import counter, model, montecarlo, osc, raw, spice
-from .measure import edge_time, frequency, require
+from .measure import MeasureError, edge_time, frequency, require
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 50e3
@@ -224,8 +224,15 @@ class Check:
 
     @property
     def passes(self):
+        """Started within the run (and so within STARTUP_S) with both outputs of full swing.
+
+        The run is CHECK_S long and its figures come from its last STEADY_S, so a part must settle by about
+        0.6 ms here: stricter than the specification's 2 ms, which the model's choice of T1 applies.
+        """
+        if self.withheld is not None:
+            return False
         swing = min(self.values["amp_i_mvpp"], self.values["amp_q_mvpp"]) / 1e3
-        return self.withheld is None and swing >= MIN_SWING_VPP
+        return swing >= MIN_SWING_VPP and self.values["startup_ms"] <= 1e3 * STARTUP_S
 
     @property
     def error_pct(self):
@@ -239,7 +246,10 @@ def checked(code, plot):
     require(plot, ("time",) + CHECK_VECTORS)
     time = plot["time"]
     started = edge_time(time, plot["v(en)"], float(plot["v(vdd)"][-1]) / 2)
-    values, withheld = osc.steady_figures(plot, started, steady_s=STEADY_S)
+    try:
+        values, withheld = osc.steady_figures(plot, started, steady_s=STEADY_S)
+    except MeasureError as error:
+        return Check(code, None, {}, f"no steady oscillation: {error}")
     try:
         count = timed(plot)
     except counter.CounterError as error:
@@ -310,6 +320,14 @@ def build(folder, header, netlist, temp, vdd):
     return model.build(where, header, netlist, temp=temp, vdd=vdd)
 
 
+def corner_condition():
+    """(temperature, supply) of the corner, from signoff's variables."""
+    try:
+        return float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise TrimError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+
+
 def start_ok(macros, t2, t3, quiet=False):
     """ok(t1) of smallest_t1: start-up within STARTUP_S and both outputs of full swing under every condition."""
 
@@ -318,7 +336,7 @@ def start_ok(macros, t2, t3, quiet=False):
             steady = macro.steady(t2, t3, t1)
             if not (steady.startup_s <= STARTUP_S and min(steady.amp_i_vpp, steady.amp_q_vpp) >= MIN_SWING_VPP):
                 if not quiet:
-                        print(f"trim: model at T1 {t1}, {condition}: start-up {1e3 * steady.startup_s:.3g} ms, "
+                    print(f"trim: model at T1 {t1}, {condition}: start-up {1e3 * steady.startup_s:.3g} ms, "
                           f"{1e3 * steady.amp_i_vpp:.0f} / {1e3 * steady.amp_q_vpp:.0f} mVpp, not enough", flush=True)
                 return False
         return True
@@ -383,6 +401,9 @@ def trim():
         print(f"trim: {line}", flush=True)
     macros = {"corner": corner}
     for temp, vdd in CONDITIONS:
+        # a condition that is the corner itself is the corner's model
+        if (temp, vdd) == corner_condition():
+            continue
         macros[f"{temp:+d} C, {vdd:g} V"] = build(folder, header, netlist, temp, vdd).scaled(scale)
     t1 = smallest_t1(start_ok(macros, found.t2, found.t3))
     print(f"trim: model picks T1 {t1} at T2 {found.t2}, T3 {found.t3}", flush=True)
@@ -391,6 +412,7 @@ def trim():
     checks = bench.check([(t2, t3, t1) for t2, t3 in neighbours(found.t2, found.t3)])
     report(checks)
     tried = {one.code[:2] for one in checks}
+    ran = {one.code for one in checks}
     kept = min(checks, key=lambda one: one.error_pct)
     if not math.isfinite(kept.error_pct):
         raise TrimError("no checked code oscillates: the counter never triggered")
@@ -405,6 +427,7 @@ def trim():
         checks = bench.check([onward])
         report(checks)
         tried.add(onward[:2])
+        ran.add(checks[0].code)
         if not checks[0].error_pct < kept.error_pct:
             break
         kept = checks[0]
@@ -415,7 +438,20 @@ def trim():
         if t1 + 1 not in T1_CODES:
             raise TrimError(f"{describe(kept.code)} does not start with full swing and T1 is at its top")
         kept = bench.check([(t2, t3, t1 + 1)])[0]
+        ran.add(kept.code)
         report([kept])
+
+    # Step T1 down while the lower code still holds and runs remain: the smallest T1 on transistors
+    while bench.runs < MAX_RUNS and kept.code[2] > T1_CODES[0]:
+        t2, t3, t1 = kept.code
+        if (t2, t3, t1 - 1) in ran:
+            break
+        lower = bench.check([(t2, t3, t1 - 1)])[0]
+        ran.add(lower.code)
+        report([lower])
+        if not (lower.passes and holds_over_range(lower, macros)):
+            break
+        kept = lower
 
     values = {
         "freq_err_pct": kept.error_pct,
@@ -437,7 +473,15 @@ def trim():
     if montecarlo.at_centre():
         spread = montecarlo.sigmas(macros["corner"], montecarlo.samples(folder / "samples", header, netlist,
                                                                          montecarlo.SHORT_SAMPLES))
-        values.update(montecarlo.run(macros, spread, montecarlo.SHORT_PARTS, record=folder / "parts.csv"))
+        # the model's THD is the limiter's alone: scale it to what the kept part measured on transistors
+        modelled = macros["corner"].steady(*kept.code)
+        if not (modelled.thd_i_pct > 0 and modelled.thd_q_pct > 0):
+            raise TrimError(f"the model gives no THD at {describe(kept.code)} to scale the yield's THD by")
+        thd_scale = (kept.values["thd_i_pct"] / modelled.thd_i_pct, kept.values["thd_q_pct"] / modelled.thd_q_pct)
+        print(f"trim: yield's THD scaled by {thd_scale[0]:.3g} (I) and {thd_scale[1]:.3g} (Q) to the kept part",
+              flush=True)
+        values.update(montecarlo.run(macros, spread, montecarlo.SHORT_PARTS, record=folder / "parts.csv",
+                                     thd_scale=thd_scale))
     else:
         print("trim: yield is drawn about the typical corner only", flush=True)
     return values

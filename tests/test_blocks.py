@@ -226,6 +226,7 @@ def array_plots(vectors=None):
             plot[f"i(va_r2_{t2})"] = -np.full(3, 1 / r2_ohm(t2), dtype=complex)
             if t2 != blocks.T2_DEFAULT:
                 plot[f"i(va_tap_{t2})"] = -1 / r3_ohm(t2, blocks.T3_DEFAULT)
+                plot[f"i(va_end_{t2})"] = -np.full(3, 1 / r3_ohm(t2, blocks.T3_CODES[-1]), dtype=complex)
         if vectors is not None:
             plot = {name: value for name, value in plot.items() if name in vectors or name == "frequency"}
         plots.append(plot)
@@ -246,9 +247,16 @@ def test_array_admittances_every_code():
             assert np.allclose(found[f"r3_{t2}_{t3}"][1], 1 / r3_ohm(t2, t3), rtol=1e-12), (t2, t3)
 
 
-def test_array_runs_in_the_wrong_order_give_other_codes():
-    found = blocks.array_admittances(array_plots()[::-1])
-    assert not np.allclose(found["r3_1_0"][1], 1 / r3_ohm(1, 0), rtol=1e-3)
+def test_array_runs_in_the_wrong_order_fail_the_series_check():
+    with pytest.raises(BlockError, match="tap's offset"):
+        blocks.array_admittances(array_plots()[::-1])
+
+
+def test_a_tap_that_does_not_add_in_series_fails():
+    plots = array_plots()
+    plots[0]["i(va_end_3)"] = plots[0]["i(va_end_3)"] * 1.01
+    with pytest.raises(BlockError, match="T2 = 3"):
+        blocks.array_admittances(plots)
 
 
 @pytest.mark.parametrize("count", [0, 7, 9])
@@ -284,6 +292,8 @@ def test_array_deck_codes_and_vectors():
     for t2 in (0, 2, 3):
         words = instances[f"Xtap_{t2}"]
         assert words[3:8] == blocks.bits(blocks.T3_DEFAULT, 5).split() and words[8:10] == blocks.bits(t2, 2).split()
+        words = instances[f"Xend_{t2}"]
+        assert words[3:8] == blocks.bits(31, 5).split() and words[8:10] == blocks.bits(t2, 2).split()
     # the reader needs only what the deck writes
     assert len(blocks.array_admittances(array_plots(set(vectors)))) == 164
 

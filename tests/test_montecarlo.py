@@ -118,15 +118,17 @@ def test_run_is_repeatable_with_its_seed(macros, tmp_path):
     first = montecarlo.run(macros, spread, 5, seed=4, record=record)
     assert montecarlo.run(macros, spread, 5, seed=4) == first
     assert montecarlo.run(macros, spread, 5, seed=5) != first
-    shares = [value for name, value in first.items() if name.endswith("_pct") and "error" not in name]
+    shares = [value for name, value in first.items()
+              if name.endswith("_pct") and "error" not in name and "rejected" not in name]
     assert len(shares) == 5 and all(0 <= value <= 100 for value in shares)
+    assert 0 <= first["yield_rejected_pct"] <= 100
     assert first["yield_pct"] <= min(shares)
     # a process spread that the trim covers: every part within half a step
     assert first["yield_trim_pct"] == 100 and 0 < first["yield_worst_error_pct"] < 0.7
     with open(record, newline="") as handle:
         rows = list(csv.reader(handle))
-    assert rows[0][:7] == ["t2code", "t3code", "t1code", "error_pct", "startup_ms", "amp_mvpp", "thd_pct"]
-    assert rows[0][7:] == sorted(spread) and len(rows) == 6
+    assert rows[0][:8] == ["t2code", "t3code", "t1code", "error_pct", "startup_ms", "amp_mvpp", "thd_pct", "reject"]
+    assert rows[0][8:] == sorted(spread) and len(rows) == 6
     assert max(float(row[3]) for row in rows[1:]) == pytest.approx(first["yield_worst_error_pct"], abs=1e-4)
 
 
@@ -182,3 +184,8 @@ def test_yield_record_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert montecarlo.main() == 1
     assert "yield: failed" in capsys.readouterr().out
+
+
+def test_a_part_the_trim_stops_on_is_a_reject(macros):
+    part = montecarlo.Tester(macros).part({"lim_current": -0.99})
+    assert part.reason and not part.trims and not part.swings

@@ -233,8 +233,11 @@ def test_main_trims_a_fast_part(signoff_env, monkeypatch, capsys):
     assert values["t3code"] in (14, 15)
     assert values["counter_lsb_pct"] <= 0.1
     assert values["amp_i_mvpp"] == pytest.approx(450, rel=0.02)
-    assert fake.builds == [(None, None), (-40, 1.6), (-40, 2.0), (85, 1.6), (85, 2.0)]
-    assert bench.names[0] == "timing_t2code1_t3code12_t1code5" and len(bench.names) == 4
+    # the corner is 85 C, 1.6 V: that condition is the corner's own model
+    assert fake.builds == [(None, None), (-40, 1.6), (-40, 2.0), (85, 2.0)]
+    # timing, three checks, and one step of T1 down that the model does not carry over the range
+    assert bench.names[0] == "timing_t2code1_t3code12_t1code5" and len(bench.names) == 5
+    assert bench.names[-1] == "check_t2code1_t3code15_t1code2"
 
 
 def test_main_walks_on_when_the_model_is_off_by_more_than_a_step(signoff_env, monkeypatch, capsys):
@@ -245,7 +248,9 @@ def test_main_walks_on_when_the_model_is_off_by_more_than_a_step(signoff_env, mo
     values = figures(capsys.readouterr().out)
     assert (values["t2code"], values["t3code"]) == (1, 13)
     assert values["f_khz"] == pytest.approx(bench.frequency_hz(1, 13) / 1e3, rel=1e-3)
-    assert bench.names[-1] == "check_t2code1_t3code13_t1code3" and len(bench.names) == 5
+    # then one step of T1 down, which does not hold
+    assert bench.names[-2:] == ["check_t2code1_t3code13_t1code3", "check_t2code1_t3code13_t1code2"]
+    assert len(bench.names) == 6
 
 
 def test_main_raises_t1_on_transistors(signoff_env, monkeypatch, capsys):
@@ -346,7 +351,9 @@ def test_main_draws_the_yield_at_the_typical_corner(signoff_env, monkeypatch, ca
     monkeypatch.setattr(trim, "simulate", FakeBench())
     monkeypatch.setattr(trim.montecarlo, "samples", lambda folder, header, netlist, count: drawn.setdefault("count", count))
     monkeypatch.setattr(trim.montecarlo, "sigmas", lambda nominal, samples: {"r_global": 0.05})
-    monkeypatch.setattr(trim.montecarlo, "run", lambda macros, spread, parts, record: {"yield_pct": 99.5})
+    monkeypatch.setattr(trim.montecarlo, "run",
+                        lambda macros, spread, parts, record, thd_scale: drawn.update(scale=thd_scale) or {"yield_pct": 99.5})
     assert trim.main() == 0
     assert drawn["count"] == trim.montecarlo.SHORT_SAMPLES
+    assert all(scale > 0 for scale in drawn["scale"])
     assert figures(capsys.readouterr().out)["yield_pct"] == 99.5

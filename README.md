@@ -84,7 +84,7 @@ You need the sky130A kit under `PDK_ROOT`, ngspice 45, Magic, Netgen and KLayout
 On a fresh machine:
 
 ```
-make sim     # the osc bench at tt: its figures, and doc/osc_tt.png (start-up and steady I and Q)
+make sim     # the osc bench at tt: its figures, and build/sim/osc_tt.png (start-up and steady I and Q)
 make test    # what CI runs: the conveyor's layout, pytest, then signoff run on each configuration in signoff/
 ```
 
@@ -95,13 +95,40 @@ The conveyor is drawn by `layout/ccii.tcl`. `make layout` writes `build/layout/c
 renews `doc/ccii_layout.png` from it. Both conveyors in the macro are simulated on the extracted netlist of that
 layout; the other blocks are schematics with estimated wire loads.
 
-Two runs are too long for CI and are made by hand, their results recorded:
+Runs too long for CI, or made for the datasheet, are made by hand and their results recorded:
 
 | target | what it runs | where the result is kept |
 |---|---|---|
+| `make yield` | the Monte Carlo record on the model about tt: 8 mismatch samples of the block decks, 10,000 parts, each trimmed as at the tester (`yield` bench) | the datasheet's yield paragraph and the design review, case R6 |
+| `make datasheet-runs`, then `make datasheet` | the output-stage bench (schematic, device currents) and the power-down bench at the four corners; then `doc/datasheet.md` and `doc/ds_*.png` from them and the finished runs of `make test` | `doc/datasheet.md` |
 | `make crossings` | each block's deck, the trim search and the T1 window at the crossings of supply, temperature and the passive corners (`crossings/shuquad.toml`); `CROSSING_JOBS=4` runs four at a time | the Crossings page, under Results |
 | `make ripple-mc` | the ripple rows at the eight mismatch samples (`records/ripple.toml`) | the design review, case E7 |
 | `make margin`, `make reenable` | the small-signal excess at the samples, and a second enable | the design notes |
+
+## Model and production trim
+
+The model (`model` bench, `shuquad/model.py`) is the macro linearised at nodes A and B. At each corner it runs
+block decks through signoff's header and netlist, with the drawn conveyor extracted: each conveyor in its place
+with its array as load, driven at Y, at X and at its Z ports, which gives beta, the X output impedance (Rx and its
+reactance), the Y admittance (Cy), each copy's alpha and each Z port's admittance (Rz, Cz) over 15 kHz to 600 kHz;
+every code of R1, R2 and R3 as G + jwC; the top's own devices at each net (C1, C2, the HOLD switches, wire loads,
+the bench's output loads); the limiter's admittance and its current over the swing of A; the kick and the hold
+time. The admittance at A, Y_A = M11 - M12 M21 / M22, crosses zero reactance at the oscillation frequency; its
+conductance there is the start margin; the limiter's describing function sets the amplitude, carried to the
+outputs through the copies and their loads; the limiter's harmonics over Y_A give THD. The same bench times the
+transistors at the default code with the trim's counter (`agree_pct`), prints R3's reach and step on every T2,
+the temperature drift after one trim at 27 C (tt only), and a noise estimate from `.noise`.
+
+The production trim (`trim` bench, `shuquad/trim.py`) does at each corner what a tester would: it times the
+default code on transistors with a reciprocal counter (a 2.5 MHz bench clock, a sine through 1 kOhm, its rising
+half-swing crossings sampling the output's sign; about 1000 counts over whole output periods, +-0.1 %), scales
+the model to that frequency, binary-searches T3 on each T2 (keeping to R3 of at least 36 Ru) and takes the T2
+whose code lies nearest R3 = R2, picks the smallest T1 that starts within 2 ms with 300 mVpp on the model over
+-40 to 85 C and 1.6 to 2.0 V, checks the code and its two neighbours on transistors two at a time and keeps the
+nearest in frequency, then raises T1 at that code until the part's measured swing, carried over the range by the
+model, holds. At tt it then draws 1000 parts on the model from four mismatch samples of the block decks and the
+kit's passive corners (taken as 3 sigma), trims each the same way and prints the yield; `make yield` records a
+longer run.
 
 ## Pins
 
@@ -122,9 +149,9 @@ Two runs are too long for CI and are made by hand, their results recorded:
 |---|---|
 | `cells/` | one hand-written subcircuit a block and the top `shuquad.spice`; the trim arrays and the limiter are typed out by the scripts in `cells/gen/` |
 | `layout/` | the conveyor's Magic Tcl script and the script that draws its picture |
-| `benches/` | plain ngspice decks: `osc`, `poweron`, `ripple`, `ccii`, `loop`, `qfg`, `psr`, `margin`, `reenable`, `bw`, and one deck a block in `benches/unit/` |
-| `shuquad/` | Python package: raw-file reader, waveform measurements, the benches' post-processing, the crossings run, plots |
+| `benches/` | plain ngspice decks: `osc`, `poweron`, `ripple`, `ccii`, `loop`, `qfg`, `psr`, `margin`, `reenable`, `bw`, `stage`, `powerdown`, and one deck a block in `benches/unit/` |
+| `shuquad/` | Python package: raw-file reader, waveform measurements, the benches' post-processing, the model (`model`, its block decks in `blocks`, noise in `noise`), the production trim (`trim`, `counter`), the Monte Carlo yield (`montecarlo`), the crossings run, the datasheet and plots |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the specification's limits and the open items |
 | `crossings/`, `records/` | configurations run outside CI: the crossings, and the ripple rows at the mismatch samples |
-| `doc/` | design review, design notes, crossings, plots and the conveyor's layout |
+| `doc/` | datasheet (generated) and its template, design review, design notes, crossings, plots and the conveyor's layout |

@@ -85,9 +85,12 @@ power-down current matters.
 T2 selects one of four coarse ranges and scales R2 and R3 together, so node A's swing and the I/Q amplitude ratio
 do not follow the coarse code. T3 steps R3 in binary units, and T1 raises R1 towards R2 in steps of about 0.7 % of
 R2, which raises the start margin. The production trim times the output at the default code against the tester's
-clock and scales the model to it. It searches T2 and T3 on the model, checks that code and its two neighbours on
-transistors and keeps the best, and takes the smallest T1 that starts within 2 ms at 300 mVpp or more over -40 to
-85 C and 1.6 to 2.0 V on the model.
+clock and scales the model to it. It searches T2 and T3 on the model and picks a first T1, the smallest that starts
+within 2 ms at 300 mVpp or more over -40 to 85 C and 1.6 to 2.0 V on the model. It checks that code and its two
+neighbours on transistors and keeps the nearest in frequency. It then raises T1 at that code until the part
+starts with 300 mVpp on both outputs and its measured swing, carried to the ends of temperature and supply by the
+model's ratios, still holds, and steps T1 down while that stays true. A check run is 1.1 ms long, so a kept part
+has settled by about 0.6 ms, well inside the 2 ms of the specification.
 
 The trim's result at each corner is below, followed by its yield over Monte Carlo parts of the model.
 
