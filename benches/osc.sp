@@ -5,7 +5,7 @@
 
 .control
 save v(iout_i) v(iout_q) v(vcm) v(en) v(vdd) i(vsup)
-tran 100n 2.4m 0 100n
+tran 200n 2.4m 0 200n
 write osc.raw v(iout_i) v(iout_q) v(vcm) v(en) v(vdd) i(vsup)
 .endc
 .end

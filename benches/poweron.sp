@@ -14,7 +14,7 @@ Xbench vdd en iout_i iout_q vcm shuquad_fixture
 
 .control
 save v(iout_i) v(iout_q) v(vcm) v(vdd) i(vsup)
-tran 100n 3.5m 0 100n
+tran 200n 3.5m 0 200n
 write poweron.raw v(iout_i) v(iout_q) v(vcm) v(vdd) i(vsup)
 .endc
 .end

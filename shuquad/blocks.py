@@ -213,8 +213,11 @@ def array_deck(header_text, netlist):
     return "\n".join(lines)
 
 
-def array_admittances(plots):
-    """{name: (frequency, admittance)} of every array code from the eight reruns (one plot a rerun)."""
+def array_admittances(plots, check_series=True):
+    """{name: (frequency, admittance)} of every array code from the eight reruns (one plot a rerun).
+
+    A mismatch sample draws each instance apart, so there the series sum cannot be checked (check_series False).
+    """
     if len(plots) != 8:
         raise BlockError(f"array runs: {len(plots)} plots, not 8")
     frequency = frequency_axis(plots[0])
@@ -234,7 +237,7 @@ def array_admittances(plots):
             # check the series sum at the far end of the fine range, simulated on this tap
             end = -plots[0][f"i(va_end_{t2})"]
             derived = found[f"r3_{t2}_{T3_CODES[-1]}"]
-            if np.max(np.abs(derived.real / end.real - 1)) > SERIES_TOLERANCE:
+            if check_series and np.max(np.abs(derived.real / end.real - 1)) > SERIES_TOLERANCE:
                 raise BlockError(f"R3 on T2 = {t2} at T3 = {T3_CODES[-1]}: the tap's offset gives "
                                  f"{1 / derived.real[0]:.1f} Ohm, the array {1 / end.real[0]:.1f} Ohm")
     return {name: (frequency, admittance) for name, admittance in found.items()}
@@ -299,7 +302,7 @@ def run_all(folder, header, netlist, temp=None, vdd=None, tag="corner", seed=Non
                 raise BlockError(f"{tag}: {error}") from None
     try:
         plots = {"conveyors": raw.last_plot(work / "conveyors.raw"), "kick": raw.last_plot(work / "kick.raw"),
-                 "arrays": array_admittances(raw.read(work / "arrays.raw"))}
+                 "arrays": array_admittances(raw.read(work / "arrays.raw"), seed is None)}
         plots["limiter_ac"] = raw.last_plot(work / "limiter_ac.raw")
         plots["limiter_curve"] = limiter_curve(raw.last_plot(work / "limiter_ramp.raw"))
     except raw.RawError as error:

@@ -178,7 +178,8 @@ class Tester:
             read[kept] = reading(kept)
         while runs < trim.MAX_RUNS and kept[2] > trim.T1_CODES[0]:
             lower = (kept[0], kept[1], kept[2] - 1)
-            if lower in read:
+            steady = read[kept][1]
+            if lower in read or not trim.may_hold(steady.amp_i_vpp, steady.amp_q_vpp, self.macros, kept, lower):
                 break
             read[lower] = reading(lower)
             if not holds(lower):
@@ -267,6 +268,8 @@ def main():
         spread = sigmas(macros["corner"], samples(folder / "samples", header, netlist, LONG_SAMPLES))
         for name, value in sorted(spread.items()):
             print(f"yield: sigma of {name} {100 * value:.3f} %", flush=True)
+        print("yield: THD here is the model's, the limiter's harmonics alone (no transistor run to scale it to)",
+              flush=True)
         values = run(macros, spread, LONG_PARTS, record=folder / "parts.csv")
     except (model.ModelError, trim.TrimError, spice.SimulationError, ValueError, OSError) as error:
         print(f"yield: failed: {error}")

@@ -25,17 +25,17 @@ T3_LOWEST = {0: 0, 1: 0, 2: 7, 3: 13}
 
 # bench clock: a sine, since a pulse's breakpoints would triple a run; under 1 fF its charge stays below
 # ngspice's truncation floor, so it adds no time steps
-CLOCK_HZ = 2.5e6
+CLOCK_HZ = 1.25e6
 CLOCK_OHM = 1e3
 CLOCK_FARAD = 1e-15
 LSB_PCT = 0.1
 
 # runs from the EN edge at 10 us
 EN_EDGE_S = 10e-6
-TIMING_S = 0.8e-3
-CHECK_S = 1.1e-3
+TIMING_S = 1.1e-3
+CHECK_S = 1.3e-3
 STEADY_S = 0.5e-3
-MAX_STEP_S = 100e-9  # a quarter clock period: every clock edge shows on the saved grid
+MAX_STEP_S = 200e-9  # a quarter clock period: every clock edge shows on the saved grid
 MAX_RUNS = 8
 CORES = 2
 
@@ -227,7 +227,7 @@ class Check:
         """Started within the run (and so within STARTUP_S) with both outputs of full swing.
 
         The run is CHECK_S long and its figures come from its last STEADY_S, so a part must settle by about
-        0.6 ms here: stricter than the specification's 2 ms, which the model's choice of T1 applies.
+        0.8 ms here: stricter than the specification's 2 ms, which the model's choice of T1 applies.
         """
         if self.withheld is not None:
             return False
@@ -363,6 +363,17 @@ def worst_swing(measured_i, measured_q, macros, code):
     return worst
 
 
+def may_hold(measured_i, measured_q, macros, code, lower):
+    """Whether T1 one lower can hold: this run's swing moved to lower by the model, then carried over the range."""
+    here, there = macros["corner"].steady(*code), macros["corner"].steady(*lower)
+    if min(there.amp_i_vpp, there.amp_q_vpp) <= 0:
+        return False
+    estimate_i = measured_i * there.amp_i_vpp / here.amp_i_vpp
+    estimate_q = measured_q * there.amp_q_vpp / here.amp_q_vpp
+    swing, startup, _ = worst_swing(estimate_i, estimate_q, macros, lower)
+    return min(estimate_i, estimate_q) >= MIN_SWING_VPP and swing >= MIN_SWING_VPP and startup <= STARTUP_S
+
+
 def holds_over_range(check, macros):
     """A check run's swing and start-up carried over temperature and supply by the model."""
     swing, startup, condition = worst_swing(check.values["amp_i_mvpp"] / 1e3, check.values["amp_q_mvpp"] / 1e3,
@@ -441,10 +452,12 @@ def trim():
         ran.add(kept.code)
         report([kept])
 
-    # Step T1 down while the lower code still holds and runs remain: the smallest T1 on transistors
+    # Step T1 down while the lower code still holds and runs remain: the smallest T1 on transistors; a code
+    # that the model, carried from this run, already puts under 300 mVpp somewhere in the range is not run
     while bench.runs < MAX_RUNS and kept.code[2] > T1_CODES[0]:
         t2, t3, t1 = kept.code
-        if (t2, t3, t1 - 1) in ran:
+        if (t2, t3, t1 - 1) in ran or not may_hold(kept.values["amp_i_mvpp"] / 1e3, kept.values["amp_q_mvpp"] / 1e3,
+                                                    macros, kept.code, (t2, t3, t1 - 1)):
             break
         lower = bench.check([(t2, t3, t1 - 1)])[0]
         ran.add(lower.code)

@@ -420,3 +420,10 @@ def test_run_all_reads_each_deck(tmp_path, monkeypatch):
         assert ".temp 85" in deck and ".param vdd=1.6" in deck and ".option seed=3" in deck
     assert sorted(found) == ["arrays", "conveyors", "kick", "limiter_ac", "limiter_curve"]
     assert len(found["arrays"]) == 164 and found["limiter_curve"][0][0] == pytest.approx(-blocks.SWEEP_V)
+
+
+def test_a_mismatch_sample_is_not_held_to_the_series_sum():
+    plots = array_plots()
+    plots[0]["i(va_end_3)"] = plots[0]["i(va_end_3)"] * 1.01
+    found = blocks.array_admittances(plots, check_series=False)
+    assert np.allclose(found["r3_3_31"][1], 1 / r3_ohm(3, 31), rtol=1e-12)

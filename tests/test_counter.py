@@ -96,3 +96,16 @@ def test_periods_for_a_tenth_of_a_percent():
     assert periods_for(50e3, CLOCK_HZ, 0.1) == 21
     with pytest.raises(CounterError):
         periods_for(-50e3, CLOCK_HZ, 0.1)
+
+
+@pytest.mark.parametrize("f0", [38.49e3, 50e3, 65.84e3])
+def test_the_trim_bench_clock_on_its_run_grid(f0):
+    from shuquad import trim
+    # the trim's clock at a quarter of its period per saved point, over the check run's gate
+    time = grid(trim.CHECK_S, trim.MAX_STEP_S)
+    output = 0.2 * np.sin(2 * np.pi * f0 * time + 0.4)
+    periods = periods_for(f0, trim.CLOCK_HZ, trim.LSB_PCT)
+    result = count(time, bench_clock(time, trim.CLOCK_HZ), output, trim.CLOCK_HZ, periods,
+                   trim.CHECK_S - (periods + 1.5) / f0)
+    assert result.lsb_pct <= trim.LSB_PCT
+    assert abs(result.frequency_hz / f0 - 1) <= result.lsb_pct / 100

@@ -235,9 +235,8 @@ def test_main_trims_a_fast_part(signoff_env, monkeypatch, capsys):
     assert values["amp_i_mvpp"] == pytest.approx(450, rel=0.02)
     # the corner is 85 C, 1.6 V: that condition is the corner's own model
     assert fake.builds == [(None, None), (-40, 1.6), (-40, 2.0), (85, 2.0)]
-    # timing, three checks, and one step of T1 down that the model does not carry over the range
-    assert bench.names[0] == "timing_t2code1_t3code12_t1code5" and len(bench.names) == 5
-    assert bench.names[-1] == "check_t2code1_t3code15_t1code2"
+    # timing and three checks; T1 one lower is not run, as the model carries it under 300 mVpp
+    assert bench.names[0] == "timing_t2code1_t3code12_t1code5" and len(bench.names) == 4
 
 
 def test_main_walks_on_when_the_model_is_off_by_more_than_a_step(signoff_env, monkeypatch, capsys):
@@ -248,9 +247,7 @@ def test_main_walks_on_when_the_model_is_off_by_more_than_a_step(signoff_env, mo
     values = figures(capsys.readouterr().out)
     assert (values["t2code"], values["t3code"]) == (1, 13)
     assert values["f_khz"] == pytest.approx(bench.frequency_hz(1, 13) / 1e3, rel=1e-3)
-    # then one step of T1 down, which does not hold
-    assert bench.names[-2:] == ["check_t2code1_t3code13_t1code3", "check_t2code1_t3code13_t1code2"]
-    assert len(bench.names) == 6
+    assert bench.names[-1] == "check_t2code1_t3code13_t1code3" and len(bench.names) == 5
 
 
 def test_main_raises_t1_on_transistors(signoff_env, monkeypatch, capsys):
@@ -357,3 +354,22 @@ def test_main_draws_the_yield_at_the_typical_corner(signoff_env, monkeypatch, ca
     assert drawn["count"] == trim.montecarlo.SHORT_SAMPLES
     assert all(scale > 0 for scale in drawn["scale"])
     assert figures(capsys.readouterr().out)["yield_pct"] == 99.5
+
+
+class Swing:
+    """A stand-in model whose swing is the same at every condition and scales with T1."""
+
+    def __init__(self, per_t1=0.05):
+        self.per_t1 = per_t1
+
+    def steady(self, t2, t3, t1):
+        swing = self.per_t1 * t1
+        return type("Steady", (), {"amp_i_vpp": swing, "amp_q_vpp": swing, "startup_s": 0.3e-3})()
+
+
+def test_a_lower_t1_is_run_only_where_the_model_carries_it_over_300_mvpp():
+    macros = {"corner": Swing(), "-40 C, 2 V": Swing()}
+    # 0.45 V measured at T1 = 3 moves to 0.30 V at T1 = 2: it may hold; 0.40 V moves to 0.27 V: it cannot
+    assert trim.may_hold(0.45, 0.45, macros, (1, 12, 3), (1, 12, 2))
+    assert not trim.may_hold(0.40, 0.45, macros, (1, 12, 3), (1, 12, 2))
+    assert not trim.may_hold(0.45, 0.45, macros, (1, 12, 1), (1, 12, 0))

@@ -6,7 +6,7 @@ C1 out mid 20p
 R2 out mid 160k
 .control
 set filetype=binary
-tran 100n 4m 0 100n
+tran 200n 4m 0 200n
 write linear_rc.raw v(out) v(mid)
 .endc
 .end

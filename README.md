@@ -120,7 +120,7 @@ transistors at the default code with the trim's counter (`agree_pct`), prints R3
 the temperature drift after one trim at 27 C (tt only), and a noise estimate from `.noise`.
 
 The production trim (`trim` bench, `shuquad/trim.py`) does at each corner what a tester would: it times the
-default code on transistors with a reciprocal counter (a 2.5 MHz bench clock, a sine through 1 kOhm, its rising
+default code on transistors with a reciprocal counter (a 1.25 MHz bench clock, a sine through 1 kOhm, its rising
 half-swing crossings sampling the output's sign; about 1000 counts over whole output periods, +-0.1 %), scales
 the model to that frequency, binary-searches T3 on each T2 (keeping to R3 of at least 36 Ru) and takes the T2
 whose code lies nearest R3 = R2, picks the smallest T1 that starts within 2 ms with 300 mVpp on the model over

@@ -89,8 +89,8 @@ clock and scales the model to it. It searches T2 and T3 on the model and picks a
 within 2 ms at 300 mVpp or more over -40 to 85 C and 1.6 to 2.0 V on the model. It checks that code and its two
 neighbours on transistors and keeps the nearest in frequency. It then raises T1 at that code until the part
 starts with 300 mVpp on both outputs and its measured swing, carried to the ends of temperature and supply by the
-model's ratios, still holds, and steps T1 down while that stays true. A check run is 1.1 ms long, so a kept part
-has settled by about 0.6 ms, well inside the 2 ms of the specification.
+model's ratios, still holds, and steps T1 down while that stays true. A check run is 1.3 ms long, so a kept part
+has settled by about 0.8 ms, well inside the 2 ms of the specification.
 
 The trim's result at each corner is below, followed by its yield over Monte Carlo parts of the model.
 

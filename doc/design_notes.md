@@ -273,9 +273,10 @@ of capacitive current). A build now takes about 25 s wall and 40 CPU-s.
 
 **A pulse bench clock tripled the trim's transistor runs.** Every pulse corner is a simulator breakpoint, after
 which the step drops and climbs back, about 24 steps a clock period; 1000 counts put 4000 corners in the gate.
-Fix: a 2.5 MHz sine, squared at half swing by the counter, through 1 kOhm into 1 fF. From 10 fF up the capacitor's
-truncation error limited the step (+50 to +83 % steps); at 1 fF the run takes the same 10029 steps as with no clock
-(1 ms run at tt, +6 % wall time).
+Fix: a sine, squared at half swing by the counter, through 1 kOhm into 1 fF. From 10 fF up the capacitor's
+truncation error limited the step (+50 to +83 % steps); at 1 fF a 2.5 MHz clock left the run at the same 10029
+steps as with no clock (1 ms run at tt, +6 % wall time). The clock is now 1.25 MHz, four saved points a period at
+the 200 ns step below, with a 0.8 ms gate for 1000 counts.
 
 **The best of three checked codes missed 1 % when the model was off by more than a step.** The model is scaled at
 the default code only; with an early stand-in model whose coarse ratio on T2 = 11 was 3 % off at ss_hot, all three
@@ -311,3 +312,13 @@ the part's own mismatch (the limiter's current alone about 9 % sigma over four s
 at -40 C, 2.0 V or 85 C, 1.6 V while it passed at 27 C (yield 85.1 % of 1000 parts at tt). Fix: the part's measured
 swing at its kept code is carried to each end of the range by the model's ratio to the corner, and T1 rises until
 that too holds (yield 99.6 % of the same parts).
+
+**CI took 187 CPU-minutes with the model and the trim in it** (clean clone of f7bb9e6, 29 min wall), against a
+budget of 150. Every transient of the macro ran with its step held at 100 ns (a 1 ms run takes 10029 steps), so
+its cost is its length over the step. Fix: a 200 ns step for the osc, poweron, trim and model transients. On the
+osc bench (extracted conveyors, 2026-12-25) the frequency moves by -0.016 to -0.05 % (trapezoidal integration's
+(wh)^2/12 at 66 kHz is 0.057 %), THD by at most 0.001 % absolute, amplitude, phase and start-up by less than their
+printed digits; the eight samples read the same ranges (THD of IOUT_I 0.62 to 0.91 %, phase 90.29 to 90.50 deg).
+The THD floor on the linear RC case stays under 0.03 % at 200 ns. The trim's check run grew from 1.1 to 1.3 ms and
+its timing run from 0.8 to 1.1 ms, at half the cost a millisecond, so that a 1.25 MHz clock still gives 1000
+counts; a lower T1 is now run only where the model, carried from the kept run, lets it reach 300 mVpp.
