@@ -6,7 +6,8 @@ failing case worked by hand; the plan was fixed before any circuit was drawn. A 
 against the specification added cases C1 to C3. Faults that the first simulations of the macro found in the
 plan, D1 and D2, were reviewed the same way. A review of the first landed macro, its runs repeated on a clean
 clone and at the crossings, added cases E1 to E7. The coarse step that scales R2 and R3 together (the fix of E1)
-changes the architecture, so it was reviewed the same way before it was built, which added F1 to F3. The last
+changes the architecture, so it was reviewed the same way before it was built, which added F1 to F3. The model,
+the production trim and the yield were reviewed as code before they landed, which added G1 to G5. The last
 column names the test or run that covers each row.
 A run made outside CI says so, with its result and date.
 
@@ -62,7 +63,12 @@ A run made outside CI says so, with its result and date.
      - serious
      - The trim takes the smallest T1 that starts within 2 ms on transistors at its corner and on the model over
        the whole range; R1 is built as copies of R2's sections, each with its own T1 segments.
-     - Not built yet: the trim bench. Listed in ``signoff/pending``.
+     - ``trim`` bench at every corner (CI run of 2026-12-25 on commit 0e46766, conveyors extracted): the model picks
+       T1 = 2, 3, 2, 3 at tt, ss_hot, ss_cold, ff_cold over -40 to 85 C and 1.6 to 2.0 V; on transistors the kept
+       part's swing, carried to the ends of the range by the model, holds at 316 mVpp or more, and ss_hot steps down
+       to T1 = 2. ``trim`` rows trim_startup, trim_amp_i, trim_amp_q at every corner. The yield on the model at tt
+       (1000 parts, each trimmed so) starts 98.6 % of parts within 2 ms and keeps 98.6 % at 300 mVpp or more over
+       the whole range.
    * - R7
      - At ss, 1.6 V, -40 C a regular NMOS at mid-rail has a threshold near 0.77 V and a regular PMOS with its
        well at VDD 0.85 to 1.08 V, so a transmission gate of regular devices opens near mid-rail.
@@ -88,7 +94,10 @@ A run made outside CI says so, with its result and date.
        follow T2: 958 mVpp trimmed at ss_cold, 220 to 290 mVpp at ff, 1.6 V, 85 C.
      - serious
      - The limiter's knee is I_L times an R_L switched by T2 with R2, so the output current holds across T2.
-     - Not built yet: amplitude at the trimmed code comes with the trim bench. Listed in ``signoff/pending``.
+     - ``trim`` rows trim_amp_i, trim_amp_q, trim_thd_i, trim_thd_q at every corner (CI run of 2026-12-25 on commit
+       0e46766, conveyors extracted): at the trimmed codes (T2 = 01, 11, 10, 00 at tt, ss_hot, ss_cold, ff_cold)
+       333 to 365 mVpp on IOUT_I and 328 to 414 mVpp on IOUT_Q, THD 0.42 to 0.63 % (I) and 0.21 to 0.28 % (Q). The
+       crossing at ff, 1.6 V, 85 C is in the crossings document (``make crossings``, outside CI).
    * - B3
      - A peaky limiter gives THD near epsilon / 3.4, and the loop's excess phase adds 2 to 2.5 % of excess at
        every corner, so a +2 sigma part at the lowest T1 reaches 0.85 to 1.3 % THD.
@@ -174,6 +183,17 @@ A run made outside CI says so, with its result and date.
      - One deck a block, fed its corner, models and temperature by signoff; a configuration outside
        ``signoff/`` holds the crossings.
      - ``make crossings`` (outside CI), recorded in the project's crossings document.
+   * - E5
+     - With 0.72 pF to the OTA and 3.4 pF to VDD the QFG gate follows 0.15 of the OTA swing, so the NMOS carries
+       most of the signal and the stage works in class A; THD at ff_cold came from the copies nearing cut-off.
+     - note
+     - None required by a row. The datasheet states the stage's quiescent and peak currents and the PMOS's share,
+       from the ``stage`` bench (device currents of conveyor 1 in the oscillating macro). A coupling that keeps the
+       PMOS both ripple-free and driven is the path to the 0.3 % stretch row; it is not built.
+     - ``stage`` bench (``make datasheet-runs``, outside CI, schematic, 2026-12-25): quiescent current of XMNO /
+       XMPO 2.67 to 3.26 / 2.61 to 3.20 uA over the four corners, peak out of X 1.14 to 1.68 uA (ff_cold), each
+       device's least current 1.42 uA or more, the PMOS's share of the swing 11.4 to 12.7 %. The stage is in class
+       A at every corner.
    * - E6
      - VDD ramps from 0 in 1 ms with EN tied to it through 1 kOhm. The timer charged as soon as the bias woke and
        HOLD fell while the supply still rose, so the QFG gates kept 0.15 of the rest of the step: 31.8 kHz with
@@ -234,12 +254,49 @@ A run made outside CI says so, with its result and date.
      - minor
      - The production trim keeps to codes where R3 is at least 36 Ru (T2 = 10 with T3 >= 7, T2 = 11 with T3 >= 13),
        which still covers 0.70 to 1.34 times the default frequency, and the model prints reach and step on each
-       T2. Both come with the production trim, which is listed in ``signoff/pending``.
-     - The ``r3_array`` block deck prints R3 at T3 = 01100 on each T2 against T2 = 01 (1.248, 0.855, 0.731 at
-       ss, 1.6 V, -40 C with low passives, schematic). The trim's restriction is open with the trim.
+       T2.
+     - ``trim`` bench (CI): its search keeps to those codes (``tests/test_trim.py``), and ss_cold trims to T2 = 10,
+       T3 = 7, the lowest allowed. ``model`` bench (CI run of 2026-12-25 on commit 0e46766): R3's reach
+       +11.8 / -12.8 % on T2 = 00, step 1.67 % on T2 = 10 and 2.09 % on T2 = 11 at tt, each from the simulated array.
    * - F3
      - With T2 pins on R3, the model bench's R3 deck and the block deck instantiated R3 with the old pin count,
        so ngspice would stop and the R3 rows fail at every corner.
      - minor
      - Both decks tie T2 = 01.
      - ``model`` rows r3_down, r3_up, r3_step at every corner (CI); ``tests/test_arrays.py``.
+   * - G1
+     - The Monte Carlo's tester was kinder than the trim: where the model found no T1 it took T1 = 7, it never
+       counted its runs against the trim's eight, and it read frequency without the counter's count, so its share
+       trimmed within 1 % was 100 % by construction.
+     - serious
+     - The tester follows the trim step for step (the counter's +-1 count drawn on every reading, the run count, the
+       walk onward, T1 up and down), and a part the trim would stop on is a reject with its reason.
+     - ``tests/test_montecarlo.py``; ``trim`` at tt (CI run of 2026-12-25 on commit 0e46766): 1.2 % of 1000 parts
+       rejected (10 needing more than eight runs, 2 not holding at T1 = 7), 98.8 % trimmed within 1 %.
+   * - G2
+     - The model's THD counts the limiter's harmonics at node A alone, while the measured THD is mostly the
+       copies' second harmonic (design notes, Macro), so the yield's THD share read too well.
+     - serious
+     - The yield scales the model's THD of each output to the THD that the trim measured on transistors at its
+       kept code, and says so. The copies' own distortion is not modelled.
+     - ``trim`` at tt (CI run on commit 0e46766): THD scaled by 1.55 (I) and 1.81 (Q); 92.4 % of parts at 1 % or
+       less over the range, the misses being parts with the limiter's current 2 to 3 sigma high (over 400 mVpp).
+   * - G3
+     - A check run's figures come from its last 0.5 ms, so a part settling between about 0.8 and 2 ms is turned
+       away though the specification allows 2 ms, and T1 rises further than it needs.
+     - minor
+     - The model's choice of T1 applies the 2 ms; a check requires the explicit start-up within 2 ms as well, and
+       the rows say that the run keeps only a part settled by about 0.8 ms.
+     - ``tests/test_trim.py``; ``trim`` at every corner (CI): start-up 0.07 to 0.33 ms at the kept codes.
+   * - G4
+     - R3 on T2 other than 01 is derived from its tap's offset, not simulated, and nothing checked the sum.
+     - minor
+     - Each other tap is also simulated at T3 = 11111 and a derived value more than 0.1 % away fails the block
+       decks (left out at mismatch samples, where each instance draws apart).
+     - ``tests/test_blocks.py``; ``model`` and ``trim`` benches at every corner (CI).
+   * - G5
+     - CI took 187 CPU-minutes with the model and the trim in it, against 150.
+     - minor
+     - A 200 ns step for the macro's transients (figures within 0.05 % in frequency and 0.001 % in THD of the
+       100 ns runs), the corner's own condition built once, and a lower T1 run only where the model lets it hold.
+     - ``.ci/run`` on a clean clone of commit 0e46766: see the Results section of the README.

@@ -476,6 +476,10 @@ def read_parts(path):
 def yield_text(sources):
     value = {figure: sources.value("trim", "tt", figure) for figure in YIELD_FIGURES}
     errors, amplitudes = read_parts(sources.folder("trim", "tt") / "parts.csv")
+    # parts the trim stops on have no trimmed swing: the spread is over the trimmed parts
+    trimmed = np.isfinite(errors)
+    if not trimmed.any():
+        raise DatasheetError("the trim at tt rejected every Monte Carlo part")
     if errors.size != int(value["yield_parts"]):
         raise DatasheetError(f"the trim at tt prints {value['yield_parts']:g} parts and its parts file holds "
                              f"{errors.size}")
@@ -488,6 +492,7 @@ def yield_text(sources):
             ["Parts at 1 % THD or less", number(value["yield_thd_pct"], 3)],
             ["Parts meeting all four", number(value["yield_pct"], 3)]]
     main = sources.main
+    amplitudes = amplitudes[trimmed]
     sigma = amplitudes.std(ddof=1) if amplitudes.size > 1 else 0.0
     return "\n".join([
         table([f"Yield over {errors.size} parts drawn about tt (model)", "%"], rows), "",
@@ -500,7 +505,8 @@ def yield_text(sources):
         f"run {main.label}).", "",
         f"At the trimmed code the amplitude spans {number(min(amp_i))} to {number(max(amp_i))} mVpp on IOUT_I and "
         f"{number(min(amp_q))} to {number(max(amp_q))} mVpp on IOUT_Q over the four corners ({main.netlists}, "
-        f"run {main.label}). Over the model's parts the smaller output at the part's worst condition spans "
+        f"run {main.label}). Over the {amplitudes.size} trimmed parts of the model the smaller output at the part's "
+        f"worst condition spans "
         f"{number(amplitudes.min())} to {number(amplitudes.max())} mVpp, with a mean of "
         f"{number(amplitudes.mean())} mVpp and a standard deviation of {number(sigma, 3)} "
         f"mVpp (model, run {main.label})."])
@@ -667,6 +673,10 @@ def codes_png(sources, path):
 
 def error_png(sources, path):
     errors, _ = read_parts(sources.folder("trim", "tt") / "parts.csv")
+    rejected = int(np.sum(~np.isfinite(errors)))
+    errors = errors[np.isfinite(errors)]
+    if not errors.size:
+        raise DatasheetError("the trim at tt rejected every Monte Carlo part")
     figure, axes = new_figure()
     top = max(1.2 * LIMIT_PCT, float(errors.max()) * 1.05)
     axes.hist(errors, bins=np.linspace(0, top, 49), color="tab:blue")
@@ -674,7 +684,8 @@ def error_png(sources, path):
     axes.set(xlabel="|f - 50 kHz| after trim (%)", ylabel="parts")
     axes.yaxis.set_major_locator(MaxNLocator(integer=True))
     axes.legend(loc="upper right", fontsize=8)
-    save(figure, axes, path, f"Trimmed frequency error over {errors.size} Monte Carlo parts at tt (model)\n"
+    save(figure, axes, path, f"Trimmed frequency error over {errors.size} Monte Carlo parts about tt, {rejected} "
+                             f"rejected (model)\n"
                              f"({sources.stamp(sources.main)})")
 
 
@@ -700,7 +711,7 @@ PLOTS = {"startup": startup_png, "spectrum": spectrum_png, "codes": codes_png, "
          "stage": stage_png}
 CAPTIONS = {
     "startup": "start-up from the EN edge at tt, default code, {source} (run {run})",
-    "spectrum": "spectrum of IOUT_I and IOUT_Q at tt over the last 2 ms, {source} (run {run})",
+    "spectrum": "spectrum of IOUT_I and IOUT_Q at tt over the osc bench's last 1 ms, {source} (run {run})",
     "codes": "frequency against the T3 code at each corner, model; the dots are the trimmed codes timed on "
              "transistors, {source} (run {run})",
     "error": "trimmed frequency error over the Monte Carlo parts at tt, model (run {run})",

@@ -25,52 +25,64 @@ degrees.
 
 Both conveyors are simulated on the extracted netlist of the drawn layout (capacitance only); the bias,
 mid-rail buffer, sequencer, trim arrays and limiter are schematics with estimated wire loads. The figures come
-from the CI run of 2026-12-25 on commit 54712fc (`.ci/run` on a clean clone, exit 0): corners tt (1.8 V, 27 C), ss_hot
+from the CI run of 2026-12-25 on commit 0e46766 (`.ci/run` on a clean clone, exit 0, 23.7 min wall, about 136
+CPU-minutes): corners tt (1.8 V, 27 C), ss_hot
 (1.6 V, 85 C), ss_cold (1.6 V, -40 C) and ff_cold (2.0 V, -40 C), with the kit's high passives at ss and low at
 ff, and eight mismatch samples at tt where a row asks for them. The default code is T2 = 01, T3 = 01100,
 T1 = 101. Rows marked "own" are the project's, beside the specification's.
 
 | figure | limit | worst (where) | range | bench |
 |---|---|---|---|---|
-| frequency, default code, tt | 48.5 to 51.5 kHz | 49.52 kHz | | osc |
-| frequency, default code, every corner | 36 to 70 kHz | 38.49 kHz (ss_hot) | 38.49 to 65.84 kHz | osc |
+| frequency, default code, tt | 48.5 to 51.5 kHz | 49.50 kHz | | osc |
+| frequency, default code, every corner | 36 to 70 kHz | 38.48 kHz (ss_hot) | 38.48 to 65.81 kHz | osc |
+| frequency after the production trim | at most 1 % from 50 kHz | 0.48 % (ss_hot) | 0.10 to 0.48 % | trim |
+| model against transistors, default code | at most 1 % | 0.46 % (ss_cold) | 0.07 to 0.46 % | model |
 | lag of IOUT_Q behind IOUT_I, 8 samples | 88 to 92 deg | 90.29 deg (sample 8) | 90.29 to 90.50 deg | osc |
 | THD, IOUT_I | at most 1 % | 0.74 % (ff_cold) | 0.59 to 0.74 % | osc |
 | THD, IOUT_Q | at most 1 % | 0.59 % (ss_hot) | 0.33 to 0.59 % | osc |
 | amplitude, IOUT_I | at least 300 mVpp | 428 mVpp (ss_cold) | 428 to 496 mVpp | osc |
 | amplitude, IOUT_Q | at least 300 mVpp | 451 mVpp (ss_cold) | 451 to 522 mVpp | osc |
-| THD, IOUT_I, 8 samples (own) | at most 1 % | 0.90 % (sample 8) | 0.62 to 0.90 % | osc |
-| THD, IOUT_Q, 8 samples (own) | at most 1 % | 0.61 % (sample 8) | 0.24 to 0.61 % | osc |
-| amplitude, IOUT_I / IOUT_Q, 8 samples (own) | at least 300 mVpp | 354 / 374 mVpp (sample 1) | 354 to 570 mVpp | osc |
-| start-up to 90 % from the EN edge, 8 samples | at most 2 ms | 0.42 ms (sample 1) | 0.21 to 0.42 ms | osc |
+| THD I / Q at the trimmed code and T1 (own) | at most 1 % | 0.63 % (ff_cold) / 0.28 % (ss_hot) | 0.42 to 0.63 % / 0.21 to 0.28 % | trim |
+| amplitude I / Q at the trimmed code and T1 (own) | at least 300 mVpp | 333 / 328 mVpp (ff_cold) | 333 to 365 / 328 to 414 mVpp | trim |
+| start-up at the trimmed code and T1 (own) | at most 2 ms | 0.33 ms (ff_cold) | 0.07 to 0.33 ms | trim |
+| THD, IOUT_I, 8 samples (own) | at most 1 % | 0.91 % (sample 8) | 0.62 to 0.91 % | osc |
+| THD, IOUT_Q, 8 samples (own) | at most 1 % | 0.61 % (sample 8) | 0.25 to 0.61 % | osc |
+| amplitude, IOUT_I / IOUT_Q, 8 samples (own) | at least 300 mVpp | 354 / 375 mVpp (sample 1) | 354 to 570 mVpp | osc |
+| start-up to 90 % from the EN edge, 8 samples | at most 2 ms | 0.42 ms (sample 1) | 0.22 to 0.42 ms | osc |
 | power at 1.8 V, tt | at most 250 uW | 141 uW | | osc |
-| power-on, 1 ms ramp with EN tied to VDD: start-up from the ramp's end (own) | at most 2 ms | 1.22 ms (ss_hot) | 0.66 to 1.22 ms | poweron |
-| power-on: phase over the corners (own) | 88 to 92 deg | 89.94 deg (ss_hot) | 89.94 to 90.83 deg | poweron |
-| power-on: THD I / Q, amplitude I / Q, power at tt (own) | as osc | 0.67 / 0.34 %, 473 / 497 mVpp, 141 uW | equal to osc within 0.1 % at every corner | poweron |
+| power-on, 1 ms ramp with EN tied to VDD: start-up from the ramp's end (own) | at most 2 ms | 1.23 ms (ss_hot) | 0.66 to 1.23 ms | poweron |
+| power-on: phase over the corners (own) | 88 to 92 deg | 89.95 deg (ss_hot) | 89.95 to 90.83 deg | poweron |
+| power-on: THD I / Q, amplitude I / Q, power at tt (own) | as osc | 0.74 / 0.58 % worst, 428 / 451 mVpp worst, 141 uW | equal to osc within 0.1 % at every corner | poweron |
 | ripple spur, IOUT_I | at most -50 dBc | -54.1 dBc (ff_cold) | -60.2 to -54.1 dBc | ripple |
 | ripple spur, IOUT_Q | at most -50 dBc | -53.4 dBc (ff_cold) | -61.8 to -53.4 dBc | ripple |
 | VDD-to-ZP3 transadmittance over the square's lines, 8 samples (own) | at most 0.3 uS | 0.114 uS (sample 5) | 0.010 to 0.114 uS | psr |
 | follower bandwidth, conveyor 1 in place | at least 5 MHz | 6.11 MHz (ss_hot) | 6.11 to 9.03 MHz | ccii |
-| follower bandwidth, conveyor 2 in place | at least 5 MHz | 13.1 MHz (ss_hot) | 13.1 to 18.3 MHz | ccii |
+| follower bandwidth, conveyor 2 in place | at least 5 MHz | 13.2 MHz (ss_hot) | 13.2 to 18.3 MHz | ccii |
 | follower bandwidth, one drawn conveyor, heavier load | at least 5 MHz | 10.2 MHz (ss_hot) | 10.2 to 14.7 MHz | bw (ccii configuration) |
 | phase margin, conveyor 1 / 2 | at least 45 deg | 70.3 / 61.8 deg (ss_cold) | | loop |
 | phase margin, mid-rail buffer | at least 45 deg | 78.8 deg (ff_cold) | 78.8 to 83.8 deg | loop |
 | phase margin, limiter's followers (own) | at least 45 deg | 58.6 deg (ss_cold) | 58.6 to 60.6 deg | loop |
 | QFG high-pass corner at 85 C | at most 500 Hz | 69 Hz (ff_cold) | 0.6 to 69 Hz | qfg |
-| R3 reach below / above the default code (schematic) | at least 15 % | 15.29 / 15.36 % (ss_cold) | | model |
-| R3 largest step (schematic) | at most 1.4 % | 1.356 % (ff_cold) | | model |
-| frequency after trim | at most 1 % | pending: the trim is not built | | trim |
-| model against transistors | at most 1 % | pending: the model is not built | | model |
+| R3 reach below / above the default code (model on the simulated array) | at least 15 % | 15.28 / 15.36 % (ss_cold) | | model |
+| R3 largest step (model on the simulated array) | at most 1.4 % | 1.356 % (ff_cold) | | model |
 
 The drawn conveyor alone (`signoff run signoff/ccii.toml`) ends SIGNOFF PASS: DRC clean in KLayout and Magic,
-LVS matched, 14,841 um2, and its planted layout fault caught. The macro's configuration ends SIGNOFF OPEN:
-what fails is on `signoff/pending`. Outside CI, the ripple rows at the eight samples are met (worst -52.0 dBc,
+LVS matched, 14,841 um2, and its planted layout fault caught. The macro's configuration ends SIGNOFF PASS, its two
+planted faults caught (the conveyor's Miller capacitor, and an R3 segment a unit long, which the model's step row
+catches). `signoff/pending` still lists one item of the project's own, the T1 window at one crossing (below). Outside CI, the ripple rows at the eight samples are met (worst -52.0 dBc,
 `make ripple-mc` on commit aae39b8), and the crossings runs are recorded in the Crossings page of `doc/`.
 
-Stretch rows, printed and gating nothing: THD at most 0.3 % is missed (0.74 % worst); the model's temperature
-drift is not measured yet.
+Stretch rows, printed and gating nothing: THD at most 0.3 % is missed (0.74 % worst); the frequency after one trim
+at 27 C stays within 2.83 % from -40 to 85 C (model, tt), against 3 %.
 
-![start-up and steady I and Q at tt: the osc run at tt of the CI run on commit 54712fc, conveyors extracted](doc/osc_tt.png)
+The trim at tt keeps T2 = 01, T3 = 01011, T1 = 010 (49.90 kHz); on the model, 1000 parts drawn about tt and
+trimmed the same way meet all four rows over -40 to 85 C and 1.6 to 2.0 V in 92.4 % of cases (98.8 % within 1 %
+of 50 kHz, 98.6 % starting, 98.6 % at 300 mVpp, 92.4 % at 1 % THD with the model's THD scaled to the part's
+measured one; 1.2 % rejected by the trim); the limiter's current spread is the cause (design notes). The
+noise estimate from `.noise` at tt is 7.0 pA/rtHz at node A, -79 dBc/Hz at 1 kHz, about 10 ns rms period jitter
+(an estimate). The datasheet, `doc/datasheet.md`, gives the electrical characteristics with their sources.
+
+![start-up from the EN edge at tt: the osc run at tt of the datasheet's run A, extracted conveyors, schematic blocks](doc/ds_startup.png)
 
 ![the conveyor as drawn, 171 by 87 um](doc/ccii_layout.png)
 

@@ -322,3 +322,10 @@ printed digits; the eight samples read the same ranges (THD of IOUT_I 0.62 to 0.
 The THD floor on the linear RC case stays under 0.03 % at 200 ns. The trim's check run grew from 1.1 to 1.3 ms and
 its timing run from 0.8 to 1.1 ms, at half the cost a millisecond, so that a 1.25 MHz clock still gives 1000
 counts; a lower T1 is now run only where the model, carried from the kept run, lets it reach 300 mVpp.
+
+**The limiter's current is the widest spread the yield sees** (about 9 % sigma over the four mismatch samples at
+tt, against under 1 % for the conveyors' copies and 0.3 % for the arrays). Its tail and follower sources are
+units of 56 nA in weak inversion, fed through the bias cell's IBL mirror. Parts 2 to 3 sigma high swing over
+400 mVpp and lose THD; parts as far low need more than eight transistor runs or T1 = 7 (Monte Carlo on the model,
+CI run on commit 0e46766: 92.4 % of 1000 parts meet all four rows, 1.2 % rejected by the trim). Larger units in
+strong inversion, or a limiter current set by a resistor across VDD's own reference, are the levers; not done.
