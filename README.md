@@ -78,7 +78,10 @@ at 27 C stays within 2.83 % from -40 to 85 C (model, tt), against 3 %.
 The trim at tt keeps T2 = 01, T3 = 01011, T1 = 010 (49.90 kHz); on the model, 1000 parts drawn about tt and
 trimmed the same way meet all four rows over -40 to 85 C and 1.6 to 2.0 V in 92.4 % of cases (98.8 % within 1 %
 of 50 kHz, 98.6 % starting, 98.6 % at 300 mVpp, 92.4 % at 1 % THD with the model's THD scaled to the part's
-measured one; 1.2 % rejected by the trim); the limiter's current spread is the cause (design notes). The
+measured one; 1.2 % rejected by the trim); the limiter's current spread is the cause (design notes). The longer
+record, `make yield` on commit 0e46766 (8 mismatch samples, 10,000 parts; with no transistor run beside it, THD is
+the model's own, the limiter's harmonics alone, and reads too well), gives 99.26 % meeting all four and 0.25 %
+rejected, the limiter's current at 7.0 % sigma. The
 noise estimate from `.noise` at tt is 7.0 pA/rtHz at node A, -79 dBc/Hz at 1 kHz, about 10 ns rms period jitter
 (an estimate). The datasheet, `doc/datasheet.md`, gives the electrical characteristics with their sources.
 
