@@ -26,7 +26,8 @@ degrees.
 Both conveyors are simulated on the extracted netlist of the drawn layout (capacitance only); the bias,
 mid-rail buffer, sequencer, trim arrays and limiter are schematics with estimated wire loads. The figures come
 from the CI run of 2026-12-25 on commit 0e46766 (`.ci/run` on a clean clone, exit 0, 23.7 min wall, about 136
-CPU-minutes): corners tt (1.8 V, 27 C), ss_hot
+CPU-minutes; run again on commit 8276576, which changed only documents and the datasheet's generator: every figure
+equal, 22.3 min, about 132 CPU-minutes): corners tt (1.8 V, 27 C), ss_hot
 (1.6 V, 85 C), ss_cold (1.6 V, -40 C) and ff_cold (2.0 V, -40 C), with the kit's high passives at ss and low at
 ff, and eight mismatch samples at tt where a row asks for them. The default code is T2 = 01, T3 = 01100,
 T1 = 101. Rows marked "own" are the project's, beside the specification's.
