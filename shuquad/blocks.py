@@ -20,7 +20,8 @@ PASSIVE_GRID = "ac lin 3 40k 60k"
 T2_CODES = range(4)
 T3_CODES = range(32)
 T1_CODES = range(8)
-T2_DEFAULT, T3_DEFAULT = 1, 12
+# the default code: T2 = 01, T3 = 01100, T1 = 101
+T2_DEFAULT, T3_DEFAULT, T1_DEFAULT = 1, 12, 5
 # R3 on another T2 from its tap's offset must match a simulated code within this share
 SERIES_TOLERANCE = 1e-3
 # the conveyors' Z ports and the nets that each drives in the macro

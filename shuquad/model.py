@@ -10,7 +10,7 @@ import numpy as np
 from . import arrays, blocks, noise, spice, trim
 
 HARMONICS = range(2, 11)
-T2_DEFAULT, T3_DEFAULT, T1_DEFAULT = 1, 12, 5
+T2_DEFAULT, T3_DEFAULT, T1_DEFAULT = blocks.T2_DEFAULT, blocks.T3_DEFAULT, blocks.T1_DEFAULT
 
 
 class ModelError(ValueError):
@@ -379,40 +379,39 @@ def tempdrift(folder, header, netlist, macro, supply):
     return 100 * worst
 
 
+def bench_figures():
+    """The model bench's figures at the corner."""
+    folder, header, netlist = spice.signoff_files()
+    print(f"model: block decks at the corner in {folder}", flush=True)
+    macro = build(folder, header, netlist)
+    figures = r3_lines(macro)
+    write_codes(folder / "codes.csv", macro)
+    steady = macro.steady(T2_DEFAULT, T3_DEFAULT, T1_DEFAULT)
+    figures.update(steady_lines(steady))
+
+    # the transistors at the same code, timed by the tester's counter
+    timing = trim.Bench(folder, header, netlist).timing((T2_DEFAULT, T3_DEFAULT, T1_DEFAULT))
+    print(f"model: transistors time {timing}", flush=True)
+    figures["f_transistor_khz"] = timing.frequency_hz / 1e3
+    figures["agree_pct"] = 100 * abs(steady.frequency_hz / timing.frequency_hz - 1)
+
+    # the stretch row: one trim at the tester's 27 C, then the ends of the temperature range
+    temperature = float(blocks.header_value(header, "temp"))
+    if temperature == 27:
+        figures["tempdrift_pct"] = tempdrift(folder, header, netlist, macro,
+                                             float(blocks.header_value(header, "vdd")))
+    else:
+        print(f"model: tempdrift_pct is taken at 27 C only; this corner is at {temperature:g} C", flush=True)
+
+    # noise at the default code: an estimate from .noise
+    _, _, slope = macro.crossing(T2_DEFAULT, T3_DEFAULT, T1_DEFAULT)
+    figures.update(noise.estimate(folder, header, netlist, T2_DEFAULT, T3_DEFAULT, T1_DEFAULT,
+                                  c_a_farad=slope / 2, v_a_peak=steady.amp_a_vpeak))
+    return figures
+
+
 def main():
-    try:
-        folder, header, netlist = spice.signoff_files()
-        print(f"model: block decks at the corner in {folder}", flush=True)
-        macro = build(folder, header, netlist)
-        figures = r3_lines(macro)
-        write_codes(folder / "codes.csv", macro)
-        steady = macro.steady(T2_DEFAULT, T3_DEFAULT, T1_DEFAULT)
-        figures.update(steady_lines(steady))
-
-        # the transistors at the same code, timed by the tester's counter
-        timing = trim.Bench(folder, header, netlist).timing((T2_DEFAULT, T3_DEFAULT, T1_DEFAULT))
-        print(f"model: transistors time {timing}", flush=True)
-        figures["f_transistor_khz"] = timing.frequency_hz / 1e3
-        figures["agree_pct"] = 100 * abs(steady.frequency_hz / timing.frequency_hz - 1)
-
-        # the stretch row: one trim at the tester's 27 C, then the ends of the temperature range
-        temperature = float(blocks.header_value(header, "temp"))
-        if temperature == 27:
-            figures["tempdrift_pct"] = tempdrift(folder, header, netlist, macro,
-                                                 float(blocks.header_value(header, "vdd")))
-        else:
-            print(f"model: tempdrift_pct is taken at 27 C only; this corner is at {temperature:g} C", flush=True)
-
-        # noise at the default code: an estimate from .noise
-        _, _, slope = macro.crossing(T2_DEFAULT, T3_DEFAULT, T1_DEFAULT)
-        figures.update(noise.estimate(folder, header, netlist, T2_DEFAULT, T3_DEFAULT, T1_DEFAULT,
-                                      c_a_farad=slope / 2, v_a_peak=steady.amp_a_vpeak))
-    except (ModelError, trim.TrimError, spice.SimulationError, ValueError, OSError) as error:
-        print(f"model: failed: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice.command("model", bench_figures)
 
 
 if __name__ == "__main__":

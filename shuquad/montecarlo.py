@@ -11,10 +11,8 @@ import numpy as np
 
 from . import model, spice, trim
 
-TARGET_HZ = 50e3
+# the specification's rows that a part must meet (target, start-up and swing are the trim's own)
 TOLERANCE_PCT = 1.0
-STARTUP_S = 2e-3
-MIN_SWING_VPP = 0.3
 MAX_THD_PCT = 1.0
 
 # process spread of the passives: the kit's res and cap corners taken as +-3 sigma
@@ -73,6 +71,31 @@ def sigmas(nominal, samples):
 
 
 @dataclass
+class Reading:
+    """A model part at one code as the trim reads a transistor run (the interface of trim.Check)."""
+    code: tuple
+    frequency_hz: float
+    steady: object  # model.Steady of the part at this code
+
+    @property
+    def error_pct(self):
+        return trim.error_pct(self.frequency_hz)
+
+    @property
+    def swing_vpp(self):
+        return self.steady.amp_i_vpp, self.steady.amp_q_vpp
+
+    @property
+    def passes(self):
+        return (self.steady.startup_s <= trim.STARTUP_S
+                and min(self.swing_vpp) >= trim.MIN_SWING_VPP)
+
+    @property
+    def text(self):
+        return f"{self.frequency_hz / 1e3:.4f} kHz on the model, {'passes' if self.passes else 'fails'}"
+
+
+@dataclass
 class Part:
     """One drawn part after its trim: its worst start-up, smaller swing and larger THD over the conditions."""
     code: tuple
@@ -88,11 +111,11 @@ class Part:
 
     @property
     def starts(self):
-        return self.startup_s <= STARTUP_S
+        return self.startup_s <= trim.STARTUP_S
 
     @property
     def swings(self):
-        return self.amp_vpp >= MIN_SWING_VPP
+        return self.amp_vpp >= trim.MIN_SWING_VPP
 
     @property
     def clean(self):
@@ -131,63 +154,26 @@ class Tester:
 
     def _trim(self, draw):
         part = {name: macro.perturbed(draw) for name, macro in self.macros.items()}
-        runs = 0
+        readings = []
 
-        def reading(code):
-            """One transistor run: the part's frequency as the counter reads it, and its steady figures."""
-            nonlocal runs
-            runs += 1
-            if runs > trim.MAX_RUNS:
-                raise trim.TrimError(f"the trim needs more than {trim.MAX_RUNS} transistor runs")
-            steady = part["corner"].steady(*code)
-            return steady.frequency_hz * (1 + self.lsb * self.generator.uniform(-1, 1)), steady
+        def check(codes):
+            """The part at each code as a transistor run would read it: the counter's +-1 count drawn."""
+            for code in codes:
+                if len(readings) == trim.MAX_RUNS:
+                    raise trim.TrimError(f"the trim needs more than {trim.MAX_RUNS} transistor runs")
+                steady = part["corner"].steady(*code)
+                readings.append(Reading(code, steady.frequency_hz * (1 + self.lsb * self.generator.uniform(-1, 1)),
+                                        steady))
+            return readings[-len(codes):]
 
-        timed, _ = reading(trim.DEFAULT_CODE)
+        timed = check([trim.DEFAULT_CODE])[0].frequency_hz
         scaled = self.nominal.scaled(timed / self.default_hz)
         found = trim.search(lambda t2, t3: scaled.frequency_hz(t2, t3, trim.DEFAULT_CODE[2]))
-        t1 = self.model_t1(found.t2, found.t3)
-
-        # the three checks and the walk onward, nearest in frequency
-        read = {(t2, t3, t1): reading((t2, t3, t1)) for t2, t3 in trim.neighbours(found.t2, found.t3)}
-
-        def miss(code):
-            return abs(read[code][0] - TARGET_HZ)
-
-        kept = min(read, key=miss)
-        while runs < trim.MAX_RUNS:
-            t2, t3, _ = kept
-            onward = (t2, t3 - 1 if read[kept][0] < TARGET_HZ else t3 + 1, t1)
-            if not trim.T3_LOWEST[t2] <= onward[1] < trim.T3_CODES or onward in read:
-                break
-            read[onward] = reading(onward)
-            if not miss(onward) < miss(kept):
-                break
-            kept = onward
-
-        def holds(code):
-            steady = read[code][1]
-            swing, startup, _ = trim.worst_swing(steady.amp_i_vpp, steady.amp_q_vpp, self.macros, code)
-            return (steady.startup_s <= STARTUP_S and min(steady.amp_i_vpp, steady.amp_q_vpp) >= MIN_SWING_VPP
-                    and swing >= MIN_SWING_VPP and startup <= STARTUP_S)
-
-        # T1 up until the part holds here and carried over the range, then down while it still does
-        while not holds(kept):
-            if kept[2] + 1 not in trim.T1_CODES:
-                raise trim.TrimError(f"T2 {kept[0]}, T3 {kept[1]} does not hold with T1 at its top")
-            kept = (kept[0], kept[1], kept[2] + 1)
-            read[kept] = reading(kept)
-        while runs < trim.MAX_RUNS and kept[2] > trim.T1_CODES[0]:
-            lower = (kept[0], kept[1], kept[2] - 1)
-            steady = read[kept][1]
-            if lower in read or not trim.may_hold(steady.amp_i_vpp, steady.amp_q_vpp, self.macros, kept, lower):
-                break
-            read[lower] = reading(lower)
-            if not holds(lower):
-                break
-            kept = lower
+        kept = trim.settle(check, lambda: len(readings), self.macros, found, self.model_t1(found.t2, found.t3),
+                           lambda line: None).code
 
         # the part as built, at the tester's corner and over temperature and supply
-        error = 100 * abs(part["corner"].frequency_hz(*kept) - TARGET_HZ) / TARGET_HZ
+        error = trim.error_pct(part["corner"].frequency_hz(*kept))
         startup, swing, thd = 0.0, math.inf, 0.0
         for macro in part.values():
             steady = macro.steady(*kept)
@@ -257,26 +243,24 @@ def at_centre():
         raise spice.SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
 
 
+def long_record():
+    """The longer record: the model at the corner and over temperature and supply, LONG_SAMPLES mismatch
+    samples, LONG_PARTS parts; the parts in parts.csv."""
+    folder, header, netlist = spice.signoff_files()
+    macros = {"corner": model.build(folder / "model", header, netlist)}
+    for temp, vdd in trim.CONDITIONS:
+        macros[f"{temp:+d} C, {vdd:g} V"] = model.build(folder / "model", header, netlist, temp=temp, vdd=vdd)
+    spread = sigmas(macros["corner"], samples(folder / "samples", header, netlist, LONG_SAMPLES))
+    for name, value in sorted(spread.items()):
+        print(f"yield: sigma of {name} {100 * value:.3f} %", flush=True)
+    print("yield: THD here is the model's, the limiter's harmonics alone (no transistor run to scale it to)",
+          flush=True)
+    values = run(macros, spread, LONG_PARTS, record=folder / "parts.csv")
+    return values
+
+
 def main():
-    """The longer record: the model at the corner and over temperature and supply, LONG_SAMPLES mismatch samples,
-    LONG_PARTS parts; the parts in parts.csv."""
-    try:
-        folder, header, netlist = spice.signoff_files()
-        macros = {"corner": model.build(folder / "model", header, netlist)}
-        for temp, vdd in trim.CONDITIONS:
-            macros[f"{temp:+d} C, {vdd:g} V"] = model.build(folder / "model", header, netlist, temp=temp, vdd=vdd)
-        spread = sigmas(macros["corner"], samples(folder / "samples", header, netlist, LONG_SAMPLES))
-        for name, value in sorted(spread.items()):
-            print(f"yield: sigma of {name} {100 * value:.3f} %", flush=True)
-        print("yield: THD here is the model's, the limiter's harmonics alone (no transistor run to scale it to)",
-              flush=True)
-        values = run(macros, spread, LONG_PARTS, record=folder / "parts.csv")
-    except (model.ModelError, trim.TrimError, spice.SimulationError, ValueError, OSError) as error:
-        print(f"yield: failed: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice.command("yield", long_record)
 
 
 if __name__ == "__main__":

@@ -46,3 +46,16 @@ def run(folder, name, deck, expected, minutes=20):
     if missing:
         raise SimulationError(f"{name}: ngspice printed no value for {', '.join(missing[:4])}")
     return values
+
+
+def command(bench, figures):
+    """A command bench's end: figures() gives {name: value}, printed as name = value; a failed simulation, a
+    garbled result or a missing file prints '<bench>: failed: <reason>' and exits 1."""
+    try:
+        values = figures()
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{bench}: failed: {error}")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -8,18 +8,18 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import counter, model, montecarlo, osc, raw, spice
+from . import blocks, counter, model, montecarlo, osc, raw, spice
 from .measure import MeasureError, edge_time, frequency, require
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 50e3
 
 # trim codes: T2 coarse, T3 fine with frequency falling as it rises, T1 start margin
-T2_CODES = range(4)
-T3_CODES = 32
-T1_CODES = range(8)
-T3_EQUAL = 12
-DEFAULT_CODE = (1, 12, 5)
+T2_CODES = blocks.T2_CODES
+T3_CODES = len(blocks.T3_CODES)
+T1_CODES = blocks.T1_CODES
+T3_EQUAL = blocks.T3_DEFAULT  # R3 = R2 at T3 = 01100 on every T2
+DEFAULT_CODE = (blocks.T2_DEFAULT, blocks.T3_DEFAULT, blocks.T1_DEFAULT)
 # lowest T3 on each T2 that keeps R3 at least 36 Ru
 T3_LOWEST = {0: 0, 1: 0, 2: 7, 3: 13}
 
@@ -235,10 +235,27 @@ class Check:
         return swing >= MIN_SWING_VPP and self.values["startup_ms"] <= 1e3 * STARTUP_S
 
     @property
+    def frequency_hz(self):
+        return None if self.count is None else self.count.frequency_hz
+
+    @property
+    def swing_vpp(self):
+        """(IOUT_I, IOUT_Q) peak to peak in V."""
+        return self.values["amp_i_mvpp"] / 1e3, self.values["amp_q_mvpp"] / 1e3
+
+    @property
     def error_pct(self):
-        if self.count is None:
-            return math.inf
-        return 100 * abs(self.count.frequency_hz - TARGET_HZ) / TARGET_HZ
+        return error_pct(self.frequency_hz)
+
+    @property
+    def text(self):
+        state = "passes" if self.passes else f"fails ({self.withheld or 'swing below 300 mVpp'})"
+        return f"{self.count if self.count is not None else 'no counter reading'}, {state}"
+
+
+def error_pct(frequency_hz):
+    """|f - 50 kHz| in %; a run the counter did not read is infinitely far."""
+    return math.inf if frequency_hz is None else 100 * abs(frequency_hz - TARGET_HZ) / TARGET_HZ
 
 
 def checked(code, plot):
@@ -374,19 +391,72 @@ def may_hold(measured_i, measured_q, macros, code, lower):
     return min(estimate_i, estimate_q) >= MIN_SWING_VPP and swing >= MIN_SWING_VPP and startup <= STARTUP_S
 
 
-def holds_over_range(check, macros):
-    """A check run's swing and start-up carried over temperature and supply by the model."""
-    swing, startup, condition = worst_swing(check.values["amp_i_mvpp"] / 1e3, check.values["amp_q_mvpp"] / 1e3,
-                                            macros, check.code)
-    print(f"trim: {describe(check.code)} carried by the model: {1e3 * swing:.0f} mVpp at worst ({condition}), "
-          f"start-up within {1e3 * startup:.3g} ms", flush=True)
+def holds_over_range(reading, macros, say):
+    """A run's swing and start-up carried over temperature and supply by the model."""
+    swing, startup, condition = worst_swing(*reading.swing_vpp, macros, reading.code)
+    say(f"trim: {describe(reading.code)} carried by the model: {1e3 * swing:.0f} mVpp at worst ({condition}), "
+        f"start-up within {1e3 * startup:.3g} ms")
     return swing >= MIN_SWING_VPP and startup <= STARTUP_S
 
 
-def report(checks):
-    for one in checks:
-        state = "passes" if one.passes else f"fails ({one.withheld or 'swing below 300 mVpp'})"
-        print(f"trim: {describe(one.code)}: {one.count}, {state}", flush=True)
+def settle(check, runs, macros, found, t1, say):
+    """From the model's code to the kept run: three checks, the walk onward, T1 up until the part holds here and
+    over the range, then T1 down while the model lets a lower code hold and runs remain.
+
+    check(codes) runs codes (on transistors, or on a model's part) and returns their readings, each with .code,
+    .frequency_hz (None where the counter did not read it), .error_pct, .passes and .swing_vpp; runs() counts
+    the runs so far. The production trim and the Monte Carlo's tester both go through here.
+    """
+    ran = set()
+
+    def run(codes):
+        readings = check(codes)
+        for reading in readings:
+            say(f"trim: {describe(reading.code)}: {reading.text}")
+        ran.update(reading.code for reading in readings)
+        return readings
+
+    # Check the code and its neighbours; keep the nearest in frequency
+    checks = run([(t2, t3, t1) for t2, t3 in neighbours(found.t2, found.t3)])
+    kept = min(checks, key=lambda one: one.error_pct)
+    if not math.isfinite(kept.error_pct):
+        raise TrimError("no checked code oscillates: the counter never triggered")
+
+    # Walk on while the kept code is the last checked towards the target and runs remain
+    # The model is scaled at the default code only, so on another T2 it can be off by more than a step.
+    while runs() < MAX_RUNS:
+        t2, t3, t1 = kept.code
+        onward = (t2, t3 - 1 if kept.frequency_hz < TARGET_HZ else t3 + 1, t1)
+        if not T3_LOWEST[t2] <= onward[1] < T3_CODES or any(code[:2] == onward[:2] for code in ran):
+            break
+        reading = run([onward])[0]
+        if not reading.error_pct < kept.error_pct:
+            break
+        kept = reading
+
+    # Raise T1 at the kept code until it starts with full swing, here and, by the model, over the range
+    while not (kept.passes and holds_over_range(kept, macros, say)):
+        t2, t3, t1 = kept.code
+        if t1 + 1 not in T1_CODES:
+            raise TrimError(f"{describe(kept.code)} does not start with full swing and T1 is at its top")
+        kept = run([(t2, t3, t1 + 1)])[0]
+
+    # Step T1 down while the lower code still holds and runs remain: the smallest T1 on transistors; a code
+    # that the model, carried from this run, already puts under 300 mVpp somewhere in the range is not run
+    while runs() < MAX_RUNS and kept.code[2] > T1_CODES[0]:
+        t2, t3, t1 = kept.code
+        if (t2, t3, t1 - 1) in ran or not may_hold(*kept.swing_vpp, macros, kept.code, (t2, t3, t1 - 1)):
+            break
+        lower = run([(t2, t3, t1 - 1)])[0]
+        if not (lower.passes and holds_over_range(lower, macros, say)):
+            break
+        kept = lower
+    return kept
+
+
+def say(line):
+    """One write a line: the checks run on two threads."""
+    print(line + "\n", end="", flush=True)
 
 
 def trim():
@@ -419,52 +489,8 @@ def trim():
     t1 = smallest_t1(start_ok(macros, found.t2, found.t3))
     print(f"trim: model picks T1 {t1} at T2 {found.t2}, T3 {found.t3}", flush=True)
 
-    # Check the code and its neighbours; keep the nearest in frequency
-    checks = bench.check([(t2, t3, t1) for t2, t3 in neighbours(found.t2, found.t3)])
-    report(checks)
-    tried = {one.code[:2] for one in checks}
-    ran = {one.code for one in checks}
-    kept = min(checks, key=lambda one: one.error_pct)
-    if not math.isfinite(kept.error_pct):
-        raise TrimError("no checked code oscillates: the counter never triggered")
-
-    # Walk on while the kept code is the last checked towards the target and runs remain
-    # The model is scaled at the default code only, so on another T2 it can be off by more than a step.
-    while bench.runs < MAX_RUNS:
-        t2, t3, t1 = kept.code
-        onward = (t2, t3 - 1 if kept.count.frequency_hz < TARGET_HZ else t3 + 1, t1)
-        if not T3_LOWEST[t2] <= onward[1] < T3_CODES or onward[:2] in tried:
-            break
-        checks = bench.check([onward])
-        report(checks)
-        tried.add(onward[:2])
-        ran.add(checks[0].code)
-        if not checks[0].error_pct < kept.error_pct:
-            break
-        kept = checks[0]
-
-    # Raise T1 at the kept code until it starts with full swing, here and, by the model, over the range
-    while not (kept.passes and holds_over_range(kept, macros)):
-        t2, t3, t1 = kept.code
-        if t1 + 1 not in T1_CODES:
-            raise TrimError(f"{describe(kept.code)} does not start with full swing and T1 is at its top")
-        kept = bench.check([(t2, t3, t1 + 1)])[0]
-        ran.add(kept.code)
-        report([kept])
-
-    # Step T1 down while the lower code still holds and runs remain: the smallest T1 on transistors; a code
-    # that the model, carried from this run, already puts under 300 mVpp somewhere in the range is not run
-    while bench.runs < MAX_RUNS and kept.code[2] > T1_CODES[0]:
-        t2, t3, t1 = kept.code
-        if (t2, t3, t1 - 1) in ran or not may_hold(kept.values["amp_i_mvpp"] / 1e3, kept.values["amp_q_mvpp"] / 1e3,
-                                                    macros, kept.code, (t2, t3, t1 - 1)):
-            break
-        lower = bench.check([(t2, t3, t1 - 1)])[0]
-        ran.add(lower.code)
-        report([lower])
-        if not (lower.passes and holds_over_range(lower, macros)):
-            break
-        kept = lower
+    # Check on transistors, two at a time, and settle on a code and T1
+    kept = settle(bench.check, lambda: bench.runs, macros, found, t1, say)
 
     values = {
         "freq_err_pct": kept.error_pct,
@@ -501,14 +527,7 @@ def trim():
 
 
 def main():
-    try:
-        values = trim()
-    except (ValueError, spice.SimulationError, OSError) as error:
-        print(f"trim: failed: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice.command("trim", trim)
 
 
 if __name__ == "__main__":

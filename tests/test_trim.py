@@ -373,3 +373,14 @@ def test_a_lower_t1_is_run_only_where_the_model_carries_it_over_300_mvpp():
     assert trim.may_hold(0.45, 0.45, macros, (1, 12, 3), (1, 12, 2))
     assert not trim.may_hold(0.40, 0.45, macros, (1, 12, 3), (1, 12, 2))
     assert not trim.may_hold(0.45, 0.45, macros, (1, 12, 1), (1, 12, 0))
+
+
+def test_a_command_bench_prints_its_figures_or_fails_with_its_reason(capsys):
+    from shuquad import spice
+    assert spice.command("bench", lambda: {"freq_err_pct": 0.25}) == 0
+    assert "freq_err_pct = 0.25" in capsys.readouterr().out
+
+    def broken():
+        raise trim.TrimError("no checked code oscillates")
+    assert spice.command("bench", broken) == 1
+    assert "bench: failed: no checked code oscillates" in capsys.readouterr().out

@@ -329,3 +329,10 @@ units of 56 nA in weak inversion, fed through the bias cell's IBL mirror. Parts 
 400 mVpp and lose THD; parts as far low need more than eight transistor runs or T1 = 7 (Monte Carlo on the model,
 CI run on commit 0e46766: 92.4 % of 1000 parts meet all four rows, 1.2 % rejected by the trim). Larger units in
 strong inversion, or a limiter current set by a resistor across VDD's own reference, are the levers; not done.
+
+**The Monte Carlo's tester was a second copy of the trim's decisions.** It followed the trim step for step but
+in its own code, so a change to one (the walk onward, T1 up and down) had to be made twice and could drift. Fix:
+one procedure, `trim.settle`, takes a function that runs codes (on transistors for the trim bench, on the model's
+part for the yield) and returns readings of one interface; the yield over the same 1000 parts reads the same
+shares (92.5 against 92.4 % with the THD scale rounded). The code ranges and the default code now come from the
+block decks' module alone, and the three command benches end through one `spice.command`.
