@@ -300,3 +300,9 @@ A run made outside CI says so, with its result and date.
      - A 200 ns step for the macro's transients (figures within 0.05 % in frequency and 0.001 % in THD of the
        100 ns runs), the corner's own condition built once, and a lower T1 run only where the model lets it hold.
      - ``.ci/run`` on a clean clone of commit 0e46766: see the Results section of the README.
+   * - H1
+     - Amplitudes, ripple rows and powered-down current held only under conditions left unnamed: a load
+       following the corner, the default code, four corners.
+     - minor
+     - Each now names its condition and what it leaves out.
+     - Documents only; nothing simulated.

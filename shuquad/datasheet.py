@@ -63,6 +63,7 @@ class Row:
     conditions: str
     source: str = ""
     digits: int = 3
+    scope: str = ""  # words after where the values come from, e.g. that they bound the corners only
 
 
 # Electrical characteristics: where is corners, samples, corners+samples, tt or corners_85
@@ -74,8 +75,10 @@ CHARACTERISTICS = (
     Row("Lag of IOUT_Q behind IOUT_I", "osc", "phase_deg", "deg", "corners+samples", "fundamentals by DFT"),
     Row("THD, IOUT_I", "osc", "thd_i_pct", "%", "corners+samples", "harmonics 2 to 10, default code"),
     Row("THD, IOUT_Q", "osc", "thd_q_pct", "%", "corners+samples", "harmonics 2 to 10, default code"),
-    Row("Amplitude, IOUT_I", "osc", "amp_i_mvpp", "mVpp", "corners+samples", "across 160 kOhm to VCM, default code"),
-    Row("Amplitude, IOUT_Q", "osc", "amp_q_mvpp", "mVpp", "corners+samples", "across 160 kOhm to VCM, default code"),
+    Row("Amplitude, IOUT_I", "osc", "amp_i_mvpp", "mVpp", "corners+samples",
+        "across the 160 kOhm res_high_po to VCM, default code"),
+    Row("Amplitude, IOUT_Q", "osc", "amp_q_mvpp", "mVpp", "corners+samples",
+        "across the 160 kOhm res_high_po to VCM, default code"),
     Row("Start-up from the EN edge", "osc", "startup_ms", "ms", "corners+samples",
         "until both envelopes stay above 90 % of final"),
     Row("Start-up after power-on, EN tied to VDD", "poweron", "startup_ms", "ms", "corners",
@@ -83,13 +86,13 @@ CHARACTERISTICS = (
     Row("Supply power, oscillating", "osc", "power_uw", "uW", "corners",
         "mean over the last 1 ms, reference current included"),
     Row("VDD pin current, powered down", "powerdown", "idd_pd_na", "nA", "corners",
-        "EN low, the 2 uA reference excluded"),
+        "EN low, the 2 uA reference excluded", scope=" only, not a maximum over the range"),
     Row("Supply current with the reference, powered down", "powerdown", "supply_pd_ua", "uA", "corners",
-        "EN low, the IREF pin still sinks the reference"),
+        "EN low, the IREF pin still sinks the reference", scope=" only, not a maximum over the range"),
     Row("Ripple spur, IOUT_I", "ripple", "spur_i_dbc", "dBc", "corners",
-        "20 mVpp 20 kHz square on VDD, worst line 10 to 200 kHz"),
+        "20 mVpp 20 kHz square on VDD, worst line 10 to 200 kHz, default code"),
     Row("Ripple spur, IOUT_Q", "ripple", "spur_q_dbc", "dBc", "corners",
-        "20 mVpp 20 kHz square on VDD, worst line 10 to 200 kHz"),
+        "20 mVpp 20 kHz square on VDD, worst line 10 to 200 kHz, default code"),
     Row("VDD-to-ZP3 transadmittance", "psr", "gm_vdd_us", "uS", "samples",
         "worst of the square's lines 20 to 180 kHz; typical is the samples' mean"),
     Row("Follower bandwidth, conveyor 1 in place", "ccii", "bw1_mhz", "MHz", "corners", "Vx/Vy -3 dB, real next stage"),
@@ -413,7 +416,7 @@ def characteristics(sources):
         pairs = [(name, sources.value(row.bench, name, row.figure)) for name in where]
         low, typical, high = row_numbers(spread(pairs), row.digits)
         cells = ["", typical, ""] if len(pairs) == 1 else [low, typical, high]
-        rows.append([row.label, *cells, row.unit, f"{row.conditions}; {describe(row.where, where)}",
+        rows.append([row.label, *cells, row.unit, f"{row.conditions}; {describe(row.where, where)}{row.scope}",
                      sources.source(row), sources.run_of(row.bench).label])
     return table(["Parameter", "Min", "Typ", "Max", "Unit", "Conditions", "Source", "Run"], rows)
 

@@ -131,6 +131,7 @@ def test_datasheet_from_finished_runs(tree):
     assert row(text, "Follower bandwidth, one conveyor")[6:] == ["extracted", "B"]
     assert row(text, "VDD pin current, powered down")[1:5] == ["4", "35", "120", "nA"]
     assert row(text, "VDD pin current, powered down")[6:] == ["extracted conveyors, schematic blocks", "D"]
+    assert row(text, "VDD pin current, powered down")[5].endswith("; 4 corners only, not a maximum over the range")
     assert row(text, "Frequency drift over -40 to 85 C after one trim")[1:4] == ["", "2.83", ""]
     assert row(text, "Period jitter, rms")[6] == "model, an estimate from .noise"
     assert row(text, "QFG high-pass corner")[3] == "68.5"

@@ -29,8 +29,10 @@ from the CI run of 2026-12-25 on commit 0e46766 (`.ci/run` on a clean clone, exi
 CPU-minutes; run again on commit 8276576, which changed only documents and the datasheet's generator: every figure
 equal, 22.3 min, about 132 CPU-minutes): corners tt (1.8 V, 27 C), ss_hot
 (1.6 V, 85 C), ss_cold (1.6 V, -40 C) and ff_cold (2.0 V, -40 C), with the kit's high passives at ss and low at
-ff, and eight mismatch samples at tt where a row asks for them. The default code is T2 = 01, T3 = 01100,
-T1 = 101. Rows marked "own" are the project's, beside the specification's.
+ff, and eight mismatch samples at tt where a row asks for them. Each output goes into a 160 kOhm res_high_po
+(W = 1.41 um, L = 693.5 um) in parallel with 2 pF to VCM, and every amplitude is taken into it; that resistor
+follows the resistor corner and temperature, so into a fixed resistor the slow corners' amplitudes are lower than the table shows. The
+default code is T2 = 01, T3 = 01100, T1 = 101. Rows marked "own" are the project's, beside the specification's.
 
 | figure | limit | worst (where) | range | bench |
 |---|---|---|---|---|
@@ -54,8 +56,8 @@ T1 = 101. Rows marked "own" are the project's, beside the specification's.
 | power-on, 1 ms ramp with EN tied to VDD: start-up from the ramp's end (own) | at most 2 ms | 1.23 ms (ss_hot) | 0.66 to 1.23 ms | poweron |
 | power-on: phase over the corners (own) | 88 to 92 deg | 89.95 deg (ss_hot) | 89.95 to 90.83 deg | poweron |
 | power-on: THD I / Q, amplitude I / Q, power at tt (own) | as osc | 0.74 / 0.58 % worst, 428 / 451 mVpp worst, 141 uW | equal to osc within 0.1 % at every corner | poweron |
-| ripple spur, IOUT_I | at most -50 dBc | -54.1 dBc (ff_cold) | -60.2 to -54.1 dBc | ripple |
-| ripple spur, IOUT_Q | at most -50 dBc | -53.4 dBc (ff_cold) | -61.8 to -53.4 dBc | ripple |
+| ripple spur, IOUT_I (default code) | at most -50 dBc | -54.1 dBc (ff_cold) | -60.2 to -54.1 dBc | ripple |
+| ripple spur, IOUT_Q (default code) | at most -50 dBc | -53.4 dBc (ff_cold) | -61.8 to -53.4 dBc | ripple |
 | VDD-to-ZP3 transadmittance over the square's lines, 8 samples (own) | at most 0.3 uS | 0.114 uS (sample 5) | 0.010 to 0.114 uS | psr |
 | follower bandwidth, conveyor 1 in place | at least 5 MHz | 6.11 MHz (ss_hot) | 6.11 to 9.03 MHz | ccii |
 | follower bandwidth, conveyor 2 in place | at least 5 MHz | 13.2 MHz (ss_hot) | 13.2 to 18.3 MHz | ccii |
@@ -156,7 +158,7 @@ longer run.
 | T3_4..T3_0 | input | frequency trim, R3 = 36 + code units, default 01100 |
 | T2_1, T2_0 | input | coarse range, scales R2 and R3 together and switches R1 and the limiter with them, default 01 |
 | T1_2..T1_0 | input | start margin, raises R1 by about 0.7 % of R2 a step, default 101 |
-| IOUT_I, IOUT_Q | output | output currents, each into 160 kOhm to VCM |
+| IOUT_I, IOUT_Q | output | output currents, each into a 160 kOhm res_high_po to VCM |
 | VCM | output | mid-rail, 0.6 VDD, the return of the output loads |
 
 ## Tree

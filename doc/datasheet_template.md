@@ -32,7 +32,7 @@ mid-rail buffer, sequencer, trim arrays and limiter are schematics with estimate
 | T3_4..T3_0 | input | fine frequency trim, default 01100 |
 | T2_1, T2_0 | input | coarse range, scales R2 and R3 together, default 01 |
 | T1_2..T1_0 | input | start margin, default 101 |
-| IOUT_I, IOUT_Q | output | output currents, each into 160 kOhm to VCM |
+| IOUT_I, IOUT_Q | output | output currents, each into a 160 kOhm res_high_po to VCM |
 | VCM | output | mid-rail, 0.6 VDD, the return of the output loads |
 
 ## Operating conditions
@@ -42,10 +42,13 @@ mid-rail buffer, sequencer, trim arrays and limiter are schematics with estimate
 | Supply VDD | 1.6 | 1.8 | 2.0 | V |
 | Temperature | -40 | 27 | 85 | C |
 | Reference current into IREF | | 2 | | uA |
-| Load on each output, to VCM | | 160 kOhm in parallel with 2 pF | | |
+| Load on each output, to VCM | | 160 kOhm res_high_po (W = 1.41 um, L = 693.5 um) in parallel with 2 pF | | |
 
 The trim and EN pins are static CMOS levels of VDD. Drive IREF from a source of at least 10 MOhm output
-resistance, as the benches do. Each output must see its load returned to VCM, not to VSS.
+resistance, as the benches do. Each output must see its load returned to VCM, not to VSS. Every amplitude in this
+datasheet is taken into that resistor, which follows the resistor corner and temperature. The outputs are currents,
+so into a fixed resistor the amplitude scales with the ratio of the two, and at the slow corners it is lower than
+shown.
 
 The corners below are the ones every run uses. Typical figures are taken at tt. Minimum and maximum are taken over
 the corners and, where a row says so, over eight mismatch samples at tt.
@@ -58,6 +61,9 @@ Unless a row says otherwise, the macro runs at the default code (T2 = 01, T3 = 0
 loaded. Amplitude, THD and phase are taken on V(IOUT) - V(VCM) in steady oscillation.
 
 <!-- generated: characteristics -->
+
+The ripple rows are at the default code. At a trimmed code the tank sits at 50 kHz, near the square's 60 kHz
+harmonic, which it lifts, so the margin to -50 dBc is smaller than these rows show.
 
 Phase noise and jitter are estimates from ngspice's .noise carried through the model, since ngspice has no
 periodic noise analysis.
@@ -76,7 +82,9 @@ You may tie EN to VDD. The sequencer then holds the tank while VDD rises faster 
 after the ramp ends. Ramps of up to 15 ms were shown to hold at every corner. Use an EN edge for a slower supply.
 
 Powered down, the macro still sinks the reference current at IREF. Switch the reference off as well if the
-power-down current matters.
+power-down current matters. The powered-down rows of the characteristics are taken at the four corners only.
+Leakage rises steeply with temperature, so at 85 C with typical or fast transistors, which no corner has, the
+powered-down current is far above these figures.
 
 <!-- generated: figure_startup -->
 
