@@ -66,6 +66,9 @@ class Row:
     scope: str = ""  # words after where the values come from, e.g. that they bound the corners only
 
 
+CORNERS_ONLY = " only, not a maximum over the range"
+
+
 # Electrical characteristics: where is corners, samples, corners+samples, tt or corners_85
 CHARACTERISTICS = (
     Row("Frequency, default code", "osc", "freq_khz", "kHz", "corners", "untrimmed, T2 = 01, T3 = 01100, T1 = 101",
@@ -86,13 +89,13 @@ CHARACTERISTICS = (
     Row("Supply power, oscillating", "osc", "power_uw", "uW", "corners",
         "mean over the last 1 ms, reference current included"),
     Row("VDD pin current, powered down", "powerdown", "idd_pd_na", "nA", "corners",
-        "EN low, the 2 uA reference excluded", scope=" only, not a maximum over the range"),
+        "EN low, the 2 uA reference excluded", scope=CORNERS_ONLY),
     Row("Supply current with the reference, powered down", "powerdown", "supply_pd_ua", "uA", "corners",
-        "EN low, the IREF pin still sinks the reference", scope=" only, not a maximum over the range"),
+        "EN low, the IREF pin still sinks the reference", scope=CORNERS_ONLY),
     Row("Ripple spur, IOUT_I", "ripple", "spur_i_dbc", "dBc", "corners",
-        "20 mVpp 20 kHz square on VDD, worst line 10 to 200 kHz, default code"),
+        "20 mVpp 20 kHz square on VDD, worst line 10 to 200 kHz"),
     Row("Ripple spur, IOUT_Q", "ripple", "spur_q_dbc", "dBc", "corners",
-        "20 mVpp 20 kHz square on VDD, worst line 10 to 200 kHz, default code"),
+        "20 mVpp 20 kHz square on VDD, worst line 10 to 200 kHz"),
     Row("VDD-to-ZP3 transadmittance", "psr", "gm_vdd_us", "uS", "samples",
         "worst of the square's lines 20 to 180 kHz; typical is the samples' mean"),
     Row("Follower bandwidth, conveyor 1 in place", "ccii", "bw1_mhz", "MHz", "corners", "Vx/Vy -3 dB, real next stage"),

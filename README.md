@@ -30,8 +30,8 @@ CPU-minutes; run again on commit 8276576, which changed only documents and the d
 equal, 22.3 min, about 132 CPU-minutes): corners tt (1.8 V, 27 C), ss_hot
 (1.6 V, 85 C), ss_cold (1.6 V, -40 C) and ff_cold (2.0 V, -40 C), with the kit's high passives at ss and low at
 ff, and eight mismatch samples at tt where a row asks for them. Each output goes into a 160 kOhm res_high_po
-(W = 1.41 um, L = 693.5 um) in parallel with 2 pF to VCM, and every amplitude is taken into it; that resistor
-follows the resistor corner and temperature, so into a fixed resistor the slow corners' amplitudes are lower than the table shows. The
+(W = 1.41 um, L = 693.5 um) in parallel with 2 pF to VCM, which follows the resistor corner and temperature;
+every amplitude is taken into it (the datasheet's Operating conditions say what that means for a fixed load). The
 default code is T2 = 01, T3 = 01100, T1 = 101. Rows marked "own" are the project's, beside the specification's.
 
 | figure | limit | worst (where) | range | bench |

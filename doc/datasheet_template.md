@@ -82,9 +82,8 @@ You may tie EN to VDD. The sequencer then holds the tank while VDD rises faster 
 after the ramp ends. Ramps of up to 15 ms were shown to hold at every corner. Use an EN edge for a slower supply.
 
 Powered down, the macro still sinks the reference current at IREF. Switch the reference off as well if the
-power-down current matters. The powered-down rows of the characteristics are taken at the four corners only.
-Leakage rises steeply with temperature, so at 85 C with typical or fast transistors, which no corner has, the
-powered-down current is far above these figures.
+power-down current matters. Leakage rises steeply with temperature, so at 85 C with typical or fast transistors,
+which no corner has, the powered-down current is far above the powered-down rows of the characteristics.
 
 <!-- generated: figure_startup -->
 
